@@ -33,17 +33,14 @@ x10 n9 b preamp_pair
 .ends
 
 * Fast-settle switch
-* A transmission gate, because a grounded-body nfet alone is held off by
-* its body effect when C1 kicks the input above mid-rail on the slow, cold
-* corner. Both drains face the OTA input. The regular-Vt pfet leaks from vdd
-* about a third of what the lvt nfet leaks to vss at ff_hot, which keeps the
-* input within about 0.15 V of mid-rail there.
-.subckt preamp_switch input side settle settle_n vdd vss
-xn input settle side vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xp input settle_n side vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=2
+* One lvt pfet with its well on the side node. It has no body effect at
+* mid-rail on the slow, cold corner, and its drain junction on the OTA input
+* sits at zero bias, so it leaks nothing to a rail. An nfet's drain there
+* leaks about 0.23 pA at 85 C, and the shot noise of that current reaches
+* the input as i/(2 pi f C1). The drain is the middle diffusion, whose
+* sidewall along the field is only its two ends.
+.subckt preamp_switch input side settle_n
+xp input settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -68,21 +65,21 @@ xn output input vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 xc1p inp elp preamp_c1
 xc2p inp vmid preamp_c2
 xrp inp vmid preamp_pseudo
-xsp inp vmid settle settle_n vdd vss preamp_switch
+xsp inp vmid settle_n preamp_switch
 
 * Inverting side, fed back from vpre
 xc1n inn eln preamp_c1
 xc2n inn vpre preamp_c2
 xrn inn vpre preamp_pseudo
-xsn inn vpre settle settle_n vdd vss preamp_switch
+xsn inn vpre settle_n preamp_switch
 
 xinv settle settle_n vdd vss preamp_inverter
 
 * Bottom-plate estimates, 2% of C1 and C2
-cbp1p elp vss 0.34p
-cbp1n eln vss 0.34p
-cbp2p vmid vss 3.4f
-cbp2n vpre vss 3.4f
+cbp1p elp vss 1.0p
+cbp1n eln vss 1.0p
+cbp2p vmid vss 10f
+cbp2n vpre vss 10f
 
 * Wire-load estimates, input nodes
 cwp inp vss 5f

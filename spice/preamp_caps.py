@@ -5,9 +5,9 @@ import sys
 
 UNIT_W = 9
 UNIT_L = 9
-C1_UNITS = 100
-C2_UNITS = 1
-LOAD_UNITS = 24
+C1_UNITS = 300
+C2_UNITS = 3
+LOAD_UNITS = 12
 OUTPUT = pathlib.Path(__file__).with_name("preamp_caps.spice")
 
 

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -200 -440 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 -410 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M1
 L=0.5
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=top}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=R1
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 200 -370 0 1 {name=l6 lab=up1}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -300 0 0 {name=R2
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 200 -270 0 1 {name=l9 lab=up2}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R3
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 200 -170 0 1 {name=l12 lab=up3}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l13 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R4
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 200 -70 0 1 {name=l15 lab=vmid}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R5
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 200 30 0 1 {name=l18 lab=dn1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R6
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 200 130 0 1 {name=l21 lab=dn2}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R7
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 200 230 0 1 {name=l24 lab=dn3}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l25 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R8
 W=0.35
-L=24
+L=6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 200 330 0 1 {name=l27 lab=bot}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M2
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
