@@ -4,164 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {Bias distribution} 0 -360 0 0 0.6 0.6 {}
-T {Reference diode, L = 4 for matching and output resistance at 2 uA} -40 -240 0 0 0.25 0.25 {}
-T {OTA sink 1:1, 2 uA} 160 -240 0 0 0.25 0.25 {}
-T {Driver sink 5 x 1, 10 uA, separate units for mismatch} 360 -240 0 0 0.25 0.25 {}
-T {Gate clamp: en low pulls the mirror gate to vss and takes iref} 0 140 0 0 0.25 0.25 {}
-T {Enable inverter, L = 0.5 for low leakage at ff_hot} 400 140 0 0 0.25 0.25 {}
-T {Wire-load estimate, mirror gate line} 1100 -240 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=iref}
-C {devices/iopin.sym} -200 -270 0 0 {name=p2 lab=en}
-C {devices/iopin.sym} -200 -240 0 0 {name=p3 lab=ib_ota}
-C {devices/iopin.sym} -200 -210 0 0 {name=p4 lab=ib_drv}
-C {devices/iopin.sym} -200 -180 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -200 -150 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=iref}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=iref}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l5 lab=ib_ota}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=iref}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M3
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l9 lab=ib_drv}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=iref}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -100 0 0 {name=M4
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 560 -130 0 1 {name=l13 lab=ib_drv}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l14 lab=iref}
-C {devices/lab_pin.sym} 560 -70 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 560 -100 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=M5
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 700 -130 0 1 {name=l17 lab=ib_drv}
-C {devices/lab_pin.sym} 660 -100 0 0 {name=l18 lab=iref}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 700 -100 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -100 0 0 {name=M6
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 840 -130 0 1 {name=l21 lab=ib_drv}
-C {devices/lab_pin.sym} 800 -100 0 0 {name=l22 lab=iref}
-C {devices/lab_pin.sym} 840 -70 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 840 -100 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -100 0 0 {name=M7
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 -130 0 1 {name=l25 lab=ib_drv}
-C {devices/lab_pin.sym} 940 -100 0 0 {name=l26 lab=iref}
-C {devices/lab_pin.sym} 980 -70 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 980 -100 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=M8
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l29 lab=iref}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l30 lab=enb}
-C {devices/lab_pin.sym} 20 110 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 20 0 0 {name=M9
+T {Bias distribution} -760 -280 0 0 0.5 0.5 {}
+T {Enable inverter
+L = 0.5 for low
+leakage at ff_hot} -700 200 0 0 0.25 0.25 {}
+T {Clamp, enb high takes
+iref and holds the
+mirror gate at vss} -500 200 0 0 0.25 0.25 {}
+T {Reference diode
+L = 4 for matching
+and output resistance
+at 2 uA} -300 200 0 0 0.25 0.25 {}
+T {Wire-load estimate,
+mirror gate line} -140 -120 0 0 0.25 0.25 {}
+T {OTA sink 1:1, 2 uA} -100 200 0 0 0.25 0.25 {}
+T {Driver sink, five separate 2/4 units for 10 uA
+so each one matches the diode} 100 200 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -760 -160 0 0 {name=p1 lab=iref}
+C {devices/iopin.sym} -760 10 0 0 {name=p2 lab=en}
+C {devices/iopin.sym} 900 -160 0 1 {name=p5 lab=ib_ota}
+C {devices/iopin.sym} 900 -80 0 1 {name=p6 lab=ib_drv}
+C {devices/iopin.sym} -760 -100 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -760 160 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -40 0 0 {name=M9
 L=0.5
 W=0.42
 nf=1
@@ -175,11 +40,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -10 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 380 20 0 0 {name=l34 lab=en}
-C {devices/lab_pin.sym} 420 50 0 1 {name=l35 lab=enb}
-C {devices/lab_pin.sym} 420 20 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} -600 60 0 0 {name=M10
 L=0.5
 W=0.42
 nf=1
@@ -193,14 +54,162 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 70 0 1 {name=l37 lab=enb}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l38 lab=en}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l40 lab=vss}
-C {devices/capa.sym} 1100 -100 0 0 {name=C1
+C {sky130_fd_pr/nfet_01v8.sym} -420 10 0 0 {name=M8
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} -520 10 0 0 {name=l1 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} -240 10 0 1 {name=M1
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/capa.sym} -160 60 0 0 {name=C1
 m=1
 value=8f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -130 0 1 {name=l41 lab=iref}
-C {devices/lab_pin.sym} 1100 -70 0 1 {name=l42 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -80 10 0 0 {name=M2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 100 10 0 0 {name=M3
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 260 10 0 0 {name=M4
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 420 10 0 0 {name=M5
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 580 10 0 0 {name=M6
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 740 10 0 0 {name=M7
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -620 -40 -620 60 {}
+N -760 10 -620 10 {}
+N -580 -40 -580 -70 {}
+N -580 -70 -580 -100 {}
+N -580 -100 -760 -100 {}
+N -580 -10 -580 30 {}
+N -580 60 -580 160 {}
+N -580 10 -440 10 {}
+N -400 10 -400 160 {}
+N -400 -20 -400 -160 {}
+N -760 -160 -260 -160 {}
+N -260 -160 -260 -20 {}
+N -260 10 -260 160 {}
+N -220 10 -220 -60 {}
+N -220 -60 -260 -60 {}
+N -160 90 -160 160 {}
+N -220 10 -160 10 {}
+N -160 10 -100 10 {}
+N -160 10 -160 30 {}
+N -60 10 -60 160 {}
+N -60 -20 -60 -160 {}
+N -60 -160 900 -160 {}
+N -100 10 -100 100 {}
+N -100 100 720 100 {}
+N 80 100 80 10 {}
+N 120 10 120 160 {}
+N 120 -20 120 -80 {}
+N 240 100 240 10 {}
+N 280 10 280 160 {}
+N 280 -20 280 -80 {}
+N 400 100 400 10 {}
+N 440 10 440 160 {}
+N 440 -20 440 -80 {}
+N 560 100 560 10 {}
+N 600 10 600 160 {}
+N 600 -20 600 -80 {}
+N 720 100 720 10 {}
+N 760 10 760 160 {}
+N 760 -20 760 -80 {}
+N 120 -80 900 -80 {}
+N -760 160 760 160 {}

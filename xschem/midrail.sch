@@ -4,18 +4,57 @@ K {}
 V {}
 S {}
 E {}
-T {Mid-rail generator} 0 -560 0 0 0.6 0.6 {}
-T {Header, W = 4 so its drop matches the footer's within a few mV} 40 -470 0 0 0.25 0.25 {}
-T {Two equal strings, 4 x 0.35/24 each, about 97 kOhm per string at tt, so the Thevenin resistance of 48 kOhm settles vmid within the settle interval at ss_cold} 200 -470 0 0 0.25 0.25 {}
-T {Footer} 40 300 0 0 0.25 0.25 {}
-T {Decoupling 4 x 25/25 MIM, about 5 pF. With C1 of the non-inverting side it gives tau of about 1 us at tt} 500 -100 0 0 0.25 0.25 {}
-T {Enable inverter, L = 0.5 for low leakage at ff_hot} 900 -470 0 0 0.25 0.25 {}
-T {Wire-load estimate, vmid route} 500 100 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -200 -500 0 0 {name=p1 lab=en}
-C {devices/iopin.sym} -200 -470 0 0 {name=p2 lab=vmid}
-C {devices/iopin.sym} -200 -440 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -200 -410 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M1
+T {Mid-rail generator} -400 -640 0 0 0.5 0.5 {}
+T {Enable inverter
+L = 0.5 for low
+leakage at ff_hot} -370 -300 0 0 0.25 0.25 {}
+T {Header 4/0.5, wide so its
+drop matches the footer
+within a few mV} 150 -470 0 0 0.25 0.25 {}
+T {Each half is 4 units of 0.35/24,
+about 97 kOhm at tt. The 48 kOhm
+Thevenin resistance settles vmid
+within the settle interval at ss_cold} 150 -250 0 0 0.25 0.25 {}
+T {Footer} 150 390 0 0 0.25 0.25 {}
+T {Decoupling, 4 MIM units of 25/25, about 5 pF.
+With C1 of the non-inverting side the time
+constant is about 1 us at tt} 280 120 0 0 0.25 0.25 {}
+T {Wire-load
+estimate,
+vmid route} 880 60 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -390 0 0 {name=p1 lab=en}
+C {devices/iopin.sym} 1000 -10 0 1 {name=p2 lab=vmid}
+C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -400 460 0 0 {name=p4 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -440 0 0 {name=M3
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -340 0 0 {name=M4
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -390 0 0 {name=M1
 L=0.5
 W=4
 nf=1
@@ -29,83 +68,63 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=enb}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=top}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=R1
+C {devices/lab_wire.sym} -80 -390 0 0 {name=l1 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/res_high_po.sym} 60 -300 0 0 {name=R1
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -430 0 1 {name=l5 lab=top}
-C {devices/lab_pin.sym} 200 -370 0 1 {name=l6 lab=up1}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -300 0 0 {name=R2
+C {devices/lab_wire.sym} 60 -345 0 0 {name=l2 sig_type=std_logic lab=top}
+C {sky130_fd_pr/res_high_po.sym} 60 -220 0 0 {name=R2
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -330 0 1 {name=l8 lab=up1}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l9 lab=up2}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R3
+C {devices/lab_wire.sym} 60 -260 0 0 {name=l3 sig_type=std_logic lab=up1}
+C {sky130_fd_pr/res_high_po.sym} 60 -140 0 0 {name=R3
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -230 0 1 {name=l11 lab=up2}
-C {devices/lab_pin.sym} 200 -170 0 1 {name=l12 lab=up3}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=R4
+C {devices/lab_wire.sym} 60 -180 0 0 {name=l4 sig_type=std_logic lab=up2}
+C {sky130_fd_pr/res_high_po.sym} 60 -60 0 0 {name=R4
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -130 0 1 {name=l14 lab=up3}
-C {devices/lab_pin.sym} 200 -70 0 1 {name=l15 lab=vmid}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R5
+C {devices/lab_wire.sym} 60 -100 0 0 {name=l5 sig_type=std_logic lab=up3}
+C {sky130_fd_pr/res_high_po.sym} 60 40 0 0 {name=R5
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -30 0 1 {name=l17 lab=vmid}
-C {devices/lab_pin.sym} 200 30 0 1 {name=l18 lab=dn1}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=R6
+C {sky130_fd_pr/res_high_po.sym} 60 120 0 0 {name=R6
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 70 0 1 {name=l20 lab=dn1}
-C {devices/lab_pin.sym} 200 130 0 1 {name=l21 lab=dn2}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R7
+C {devices/lab_wire.sym} 60 80 0 0 {name=l6 sig_type=std_logic lab=dn1}
+C {sky130_fd_pr/res_high_po.sym} 60 200 0 0 {name=R7
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 170 0 1 {name=l23 lab=dn2}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l24 lab=dn3}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R8
+C {devices/lab_wire.sym} 60 160 0 0 {name=l7 sig_type=std_logic lab=dn2}
+C {sky130_fd_pr/res_high_po.sym} 60 280 0 0 {name=R8
 W=0.35
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 270 0 1 {name=l26 lab=dn3}
-C {devices/lab_pin.sym} 200 330 0 1 {name=l27 lab=bot}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M2
+C {devices/lab_wire.sym} 60 240 0 0 {name=l8 sig_type=std_logic lab=dn3}
+C {sky130_fd_pr/nfet_01v8.sym} 40 370 0 0 {name=M2
 L=0.5
 W=1
 nf=1
@@ -119,62 +138,56 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 350 0 1 {name=l29 lab=bot}
-C {devices/lab_pin.sym} -20 380 0 0 {name=l30 lab=en}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 20 380 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l33 lab=vmid}
-C {devices/lab_pin.sym} 500 30 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l35 lab=vmid}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -30 0 1 {name=l37 lab=vmid}
-C {devices/lab_pin.sym} 700 30 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l39 lab=vmid}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l40 lab=vss}
-C {devices/capa.sym} 500 150 0 0 {name=C5
+C {devices/lab_wire.sym} 60 325 0 0 {name=l9 sig_type=std_logic lab=bot}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l10 sig_type=std_logic lab=en}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 20 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 20 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 20 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 20 0 0 {name=C4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/capa.sym} 860 20 0 0 {name=C5
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 120 0 1 {name=l41 lab=vmid}
-C {devices/lab_pin.sym} 500 180 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=M3
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l44 lab=en}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l45 lab=enb}
-C {devices/lab_pin.sym} 920 -400 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=M4
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -350 0 1 {name=l47 lab=enb}
-C {devices/lab_pin.sym} 880 -320 0 0 {name=l48 lab=en}
-C {devices/lab_pin.sym} 920 -290 0 1 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 920 -320 0 1 {name=l50 lab=vss}
+N -220 -440 -220 -340 {}
+N -400 -390 -220 -390 {}
+N -180 -440 -180 -520 {}
+N -180 -410 -180 -370 {}
+N -180 -340 -180 460 {}
+N -180 -390 20 -390 {}
+N 60 -390 60 -520 {}
+N 60 -360 60 -330 {}
+N 40 -300 0 -300 {}
+N 60 -270 60 -250 {}
+N 40 -220 0 -220 {}
+N 0 -300 0 -220 {}
+N 60 -190 60 -170 {}
+N 40 -140 0 -140 {}
+N 0 -220 0 -140 {}
+N 60 -110 60 -90 {}
+N 40 -60 0 -60 {}
+N 0 -140 0 -60 {}
+N 60 -30 60 10 {}
+N 40 40 0 40 {}
+N 0 -60 0 40 {}
+N 60 70 60 90 {}
+N 40 120 0 120 {}
+N 0 40 0 120 {}
+N 60 150 60 170 {}
+N 40 200 0 200 {}
+N 0 120 0 200 {}
+N 60 230 60 250 {}
+N 40 280 0 280 {}
+N 0 200 0 280 {}
+N 60 310 60 340 {}
+N 60 370 60 460 {}
+N 0 280 -60 280 {}
+N -60 280 -60 460 {}
+N 60 -10 1000 -10 {}
+N 300 50 300 460 {}
+N 440 50 440 460 {}
+N 580 50 580 460 {}
+N 720 50 720 460 {}
+N 860 50 860 460 {}
+N -400 -520 60 -520 {}
+N -400 460 860 460 {}
