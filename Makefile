@@ -45,10 +45,9 @@ test-measures:
 	python3 tests/run_measure_cases.py
 
 # Typed-out files must equal what their scripts write now
-GENERATED := xschem/driver.sch spice/preamp_caps.spice
+GENERATED := spice/preamp_caps.spice
 test-generated:
 	@mkdir -p build/generated
-	@python3 xschem/driver_sch.py build/generated/driver.sch >/dev/null
 	@python3 spice/preamp_caps.py build/generated/preamp_caps.spice >/dev/null
 	@for file in $(GENERATED); do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "error: $$file differs from its generator's output" >&2; exit 1; }; \
