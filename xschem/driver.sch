@@ -76,22 +76,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1200 -700 0 1 {name=l1 sig_type=std_logic lab=enb}
-C {sky130_fd_pr/pfet_01v8.sym} -1080 -860 0 0 {name=MKIB
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -1100 -860 0 0 {name=l2 sig_type=std_logic lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} -840 -860 0 1 {name=MBD
 L=1
 W=20
@@ -120,7 +104,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_wire.sym} -960 -760 0 0 {name=l3 sig_type=std_logic lab=ib}
 C {sky130_fd_pr/nfet_01v8.sym} -660 -540 0 1 {name=MND
 L=1
 W=10
@@ -135,10 +118,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_wire.sym} -680 -680 0 0 {name=l4 sig_type=std_logic lab=nb}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -540 0 0 {name=MKNB
+C {sky130_fd_pr/pfet_01v8.sym} 280 -200 0 0 {name=MT3
+L=1
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -1060 -220 0 0 {name=MSW
 L=0.5
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,24 +143,81 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -920 -540 0 0 {name=l5 sig_type=std_logic lab=enb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -860 0 1 {name=ML2
-L=2
-W=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+C {sky130_fd_pr/res_high_po.sym} -1040 -120 0 0 {name=RD1
+W=0.35
+L=43
+model=res_high_po
 spiceprefix=X
-}
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1040 -40 0 0 {name=RD2
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1040 40 0 0 {name=RD3
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1040 120 0 0 {name=RD4
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1040 200 0 0 {name=RD5
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1040 280 0 0 {name=RD6
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1200 -120 0 0 {name=RD7
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1200 -40 0 0 {name=RD8
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1200 40 0 0 {name=RD9
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1200 120 0 0 {name=RD10
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1200 200 0 0 {name=RD11
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -1200 280 0 0 {name=RD12
+W=0.35
+L=43
+model=res_high_po
+spiceprefix=X
+mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -860 0 0 {name=ML1
 L=2
 W=1.2
@@ -179,9 +232,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -680 0 0 {name=M2
-L=1
-W=40
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -860 0 1 {name=ML2
+L=2
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -190,7 +243,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -680 0 1 {name=M1
@@ -207,15 +260,67 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -440 -680 0 0 {name=l6 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} -160 -680 0 1 {name=l7 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -400 -680 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -200 -680 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} -400 -740 0 0 {name=l10 sig_type=std_logic lab=m1d}
-C {devices/lab_wire.sym} -140 -610 0 0 {name=l11 sig_type=std_logic lab=tail1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 -680 0 0 {name=M2
+L=1
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_01v8.sym} -320 -540 0 0 {name=MT1
 L=1
 W=7.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -710 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -710 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -770 0 0 {name=MA
+L=0.5
+W=400
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MS
+L=0.5
+W=24
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 1 {name=MND1
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,170 +346,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -120 -540 0 0 {name=l12 sig_type=std_logic lab=slew}
-C {devices/lab_wire.sym} 60 -770 0 0 {name=l13 sig_type=std_logic lab=v1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -710 0 0 {name=CC1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -710 0 0 {name=CC2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -860 0 0 {name=MKV1
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -860 0 0 {name=l14 sig_type=std_logic lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -770 0 0 {name=MA
-L=0.5
-W=400
-nf=40
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/capa.sym} 900 -530 0 0 {name=CW9
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 980 -530 0 0 {name=CBP
-m=1
-value=82f
-footprint=1206
-device="ceramic capacitor"}
-C {sky130_fd_pr/pfet_01v8.sym} -1060 -220 0 0 {name=MSW
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -1080 -220 0 0 {name=l15 sig_type=std_logic lab=enb}
-C {sky130_fd_pr/res_high_po.sym} -1040 -120 0 0 {name=RD1
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1040 -170 0 0 {name=l16 sig_type=std_logic lab=rtop}
-C {sky130_fd_pr/res_high_po.sym} -1040 -40 0 0 {name=RD2
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1040 -80 0 0 {name=l17 sig_type=std_logic lab=rtap1}
-C {sky130_fd_pr/res_high_po.sym} -1040 40 0 0 {name=RD3
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1040 0 0 0 {name=l18 sig_type=std_logic lab=rtap2}
-C {sky130_fd_pr/res_high_po.sym} -1040 120 0 0 {name=RD4
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} -1040 200 0 0 {name=RD5
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1040 160 0 0 {name=l19 sig_type=std_logic lab=rtap3}
-C {sky130_fd_pr/res_high_po.sym} -1040 280 0 0 {name=RD6
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1040 240 0 0 {name=l20 sig_type=std_logic lab=rtap4}
-C {sky130_fd_pr/res_high_po.sym} -1200 -120 0 0 {name=RD7
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1120 100 0 0 {name=l21 sig_type=std_logic lab=rtap5}
-C {sky130_fd_pr/res_high_po.sym} -1200 -40 0 0 {name=RD8
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1200 -80 0 0 {name=l22 sig_type=std_logic lab=rtap6}
-C {sky130_fd_pr/res_high_po.sym} -1200 40 0 0 {name=RD9
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1200 0 0 0 {name=l23 sig_type=std_logic lab=rtap7}
-C {sky130_fd_pr/res_high_po.sym} -1200 120 0 0 {name=RD10
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1200 80 0 0 {name=l24 sig_type=std_logic lab=rtap8}
-C {sky130_fd_pr/res_high_po.sym} -1200 200 0 0 {name=RD11
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1200 160 0 0 {name=l25 sig_type=std_logic lab=rtap9}
-C {sky130_fd_pr/res_high_po.sym} -1200 280 0 0 {name=RD12
-W=0.35
-L=43
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} -1200 240 0 0 {name=l26 sig_type=std_logic lab=rtap10}
-C {devices/lab_pin.sym} -820 80 0 1 {name=l27 sig_type=std_logic lab=vcas}
-C {devices/capa.sym} -900 110 0 0 {name=CW7
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -200 0 0 {name=MD4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 1 {name=MD3
 L=1
 W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -200 0 1 {name=MX4
-L=1
-W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -430,9 +374,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 1 {name=MD3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -200 0 1 {name=MX4
 L=1
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -444,9 +388,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 0 0 1 {name=MC4
-L=0.5
-W=10
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -200 0 0 {name=MD4
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -455,7 +399,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=MC3
@@ -472,12 +416,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_wire.sym} -700 -60 0 0 {name=l28 sig_type=std_logic lab=fb}
-C {devices/lab_wire.sym} -380 -60 0 1 {name=l29 sig_type=std_logic lab=fa}
-C {devices/lab_wire.sym} -540 0 0 0 {name=l30 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -720 200 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 0 0 1 {name=MC4
 L=0.5
-W=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -503,14 +444,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -740 200 0 0 {name=l31 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} -340 200 0 1 {name=l32 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -700 0 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -380 0 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -700 200 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -380 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} -700 100 0 0 {name=l37 sig_type=std_logic lab=c4}
-C {devices/lab_wire.sym} -380 100 0 1 {name=l38 sig_type=std_logic lab=c3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -720 200 0 0 {name=M4
+L=0.5
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_01v8.sym} -560 320 0 0 {name=MT2
 L=1
 W=10
@@ -523,37 +470,6 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_wire.sym} -460 270 0 0 {name=l39 sig_type=std_logic lab=tail2}
-C {devices/lab_pin.sym} -580 320 0 0 {name=l40 sig_type=std_logic lab=nb}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -200 0 0 {name=MT3
-L=1
-W=24
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 260 -200 0 0 {name=l41 sig_type=std_logic lab=ib}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 0 0 0 {name=MF2
-L=0.5
-W=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 0 {name=MF1
@@ -570,8 +486,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_wire.sym} 180 -80 0 0 {name=l42 sig_type=std_logic lab=tail3}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l43 sig_type=std_logic lab=fb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 0 0 0 {name=MF2
+L=0.5
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_01v8.sym} 40 200 0 0 {name=MNL
 L=1
 W=10.8
@@ -586,9 +514,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 200 0 0 {name=l44 sig_type=std_logic lab=nb}
-C {devices/lab_wire.sym} 60 80 0 0 {name=l45 sig_type=std_logic lab=slew}
-C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 0 {name=MKSL
+C {sky130_fd_pr/pfet_01v8.sym} -1080 -860 0 0 {name=MKIB
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -860 0 0 {name=MKV1
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -540 0 0 {name=MKNB
 L=0.5
 W=1
 nf=1
@@ -602,7 +556,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 200 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MKNS
 L=0.15
 W=2
@@ -617,26 +570,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 100 0 0 {name=l47 sig_type=std_logic lab=enb}
-C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 1 {name=MND1
+C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 0 {name=MKSL
 L=0.5
-W=2
+W=1
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 560 100 0 1 {name=l48 sig_type=std_logic lab=ns}
-C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MS
-L=0.5
-W=24
-nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -652,42 +589,105 @@ m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l49 sig_type=std_logic lab=v1}
 C {devices/capa.sym} 1260 330 0 0 {name=CW2
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1260 260 0 0 {name=l50 sig_type=std_logic lab=fa}
 C {devices/capa.sym} 1360 330 0 0 {name=CW3
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1360 260 0 0 {name=l51 sig_type=std_logic lab=fb}
 C {devices/capa.sym} 1460 330 0 0 {name=CW4
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 260 0 0 {name=l52 sig_type=std_logic lab=ns}
 C {devices/capa.sym} 1560 330 0 0 {name=CW5
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 260 0 0 {name=l53 sig_type=std_logic lab=nb}
 C {devices/capa.sym} 1660 330 0 0 {name=CW6
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1660 260 0 0 {name=l54 sig_type=std_logic lab=slew}
+C {devices/capa.sym} -900 110 0 0 {name=CW7
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
 C {devices/capa.sym} 1760 330 0 0 {name=CW8
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
+C {devices/capa.sym} 900 -530 0 0 {name=CW9
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 980 -530 0 0 {name=CBP
+m=1
+value=82f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} -1200 -700 0 1 {name=l1 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -1100 -860 0 0 {name=l2 sig_type=std_logic lab=en}
+C {devices/lab_wire.sym} -960 -760 0 0 {name=l3 sig_type=std_logic lab=ib}
+C {devices/lab_wire.sym} -680 -680 0 0 {name=l4 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} -920 -540 0 0 {name=l5 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -440 -680 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -160 -680 0 1 {name=l7 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -400 -680 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -200 -680 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -400 -740 0 0 {name=l10 sig_type=std_logic lab=m1d}
+C {devices/lab_wire.sym} -140 -610 0 0 {name=l11 sig_type=std_logic lab=tail1}
+C {devices/lab_pin.sym} -120 -540 0 0 {name=l12 sig_type=std_logic lab=slew}
+C {devices/lab_wire.sym} 60 -770 0 0 {name=l13 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 520 -860 0 0 {name=l14 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -1080 -220 0 0 {name=l15 sig_type=std_logic lab=enb}
+C {devices/lab_wire.sym} -1040 -170 0 0 {name=l16 sig_type=std_logic lab=rtop}
+C {devices/lab_wire.sym} -1040 -80 0 0 {name=l17 sig_type=std_logic lab=rtap1}
+C {devices/lab_wire.sym} -1040 0 0 0 {name=l18 sig_type=std_logic lab=rtap2}
+C {devices/lab_wire.sym} -1040 160 0 0 {name=l19 sig_type=std_logic lab=rtap3}
+C {devices/lab_wire.sym} -1040 240 0 0 {name=l20 sig_type=std_logic lab=rtap4}
+C {devices/lab_wire.sym} -1120 100 0 0 {name=l21 sig_type=std_logic lab=rtap5}
+C {devices/lab_wire.sym} -1200 -80 0 0 {name=l22 sig_type=std_logic lab=rtap6}
+C {devices/lab_wire.sym} -1200 0 0 0 {name=l23 sig_type=std_logic lab=rtap7}
+C {devices/lab_wire.sym} -1200 80 0 0 {name=l24 sig_type=std_logic lab=rtap8}
+C {devices/lab_wire.sym} -1200 160 0 0 {name=l25 sig_type=std_logic lab=rtap9}
+C {devices/lab_wire.sym} -1200 240 0 0 {name=l26 sig_type=std_logic lab=rtap10}
+C {devices/lab_pin.sym} -820 80 0 1 {name=l27 sig_type=std_logic lab=vcas}
+C {devices/lab_wire.sym} -700 -60 0 0 {name=l28 sig_type=std_logic lab=fb}
+C {devices/lab_wire.sym} -380 -60 0 1 {name=l29 sig_type=std_logic lab=fa}
+C {devices/lab_wire.sym} -540 0 0 0 {name=l30 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -740 200 0 0 {name=l31 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -340 200 0 1 {name=l32 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -700 0 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 0 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -700 200 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 200 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -700 100 0 0 {name=l37 sig_type=std_logic lab=c4}
+C {devices/lab_wire.sym} -380 100 0 1 {name=l38 sig_type=std_logic lab=c3}
+C {devices/lab_wire.sym} -460 270 0 0 {name=l39 sig_type=std_logic lab=tail2}
+C {devices/lab_pin.sym} -580 320 0 0 {name=l40 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 260 -200 0 0 {name=l41 sig_type=std_logic lab=ib}
+C {devices/lab_wire.sym} 180 -80 0 0 {name=l42 sig_type=std_logic lab=tail3}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l43 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l44 sig_type=std_logic lab=nb}
+C {devices/lab_wire.sym} 60 80 0 0 {name=l45 sig_type=std_logic lab=slew}
+C {devices/lab_pin.sym} 200 200 0 0 {name=l46 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l47 sig_type=std_logic lab=enb}
+C {devices/lab_wire.sym} 560 100 0 1 {name=l48 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 1160 260 0 0 {name=l49 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1260 260 0 0 {name=l50 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1360 260 0 0 {name=l51 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1460 260 0 0 {name=l52 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 1560 260 0 0 {name=l53 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1660 260 0 0 {name=l54 sig_type=std_logic lab=slew}
 C {devices/lab_pin.sym} 1760 260 0 0 {name=l55 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} -1300 -300 0 0 {name=l56 sig_type=std_logic lab=vdd}
 N -1280 -860 -1280 -1000 {}

@@ -43,7 +43,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -400 -370 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -420 0 0 {name=MT1
 L=1
 W=8
@@ -100,7 +99,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_wire.sym} 60 -350 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -220 0 0 {name=M1
 L=3.2
 W=80
@@ -129,8 +127,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -280 -220 0 0 {name=l3 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 280 -220 0 1 {name=l4 sig_type=std_logic lab=inp}
 C {sky130_fd_pr/nfet_01v8.sym} -260 300 0 0 {name=M3
 L=20
 W=10
@@ -159,9 +155,77 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_wire.sym} -240 0 0 0 {name=l5 sig_type=std_logic lab=d1}
-C {devices/lab_wire.sym} 240 0 0 1 {name=l6 sig_type=std_logic lab=d2}
+C {sky130_fd_pr/nfet_01v8.sym} -480 300 0 1 {name=M5
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M6
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -520 160 0 0 {name=M5C
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 1 {name=M6C
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -300 0 1 {name=M7
+L=10
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=M8
 L=10
 W=20
 nf=1
@@ -189,53 +253,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -520 160 0 0 {name=M5C
-L=2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -480 300 0 1 {name=M5
-L=20
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_wire.sym} -500 -240 0 0 {name=l7 sig_type=std_logic lab=s7}
-C {devices/lab_pin.sym} -500 -180 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {devices/lab_wire.sym} -500 0 0 0 {name=l9 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} -500 160 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} -500 230 0 0 {name=l11 sig_type=std_logic lab=s5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=M8
-L=10
-W=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -180 0 1 {name=M8C
 L=2
 W=8
@@ -250,45 +267,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 1 {name=M6C
-L=2
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M6
-L=20
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 500 -240 0 1 {name=l12 sig_type=std_logic lab=s8}
-C {devices/lab_pin.sym} 500 -180 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 540 -180 0 1 {name=l14 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 500 160 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 160 0 1 {name=l16 sig_type=std_logic lab=ncas}
-C {devices/lab_wire.sym} 500 230 0 1 {name=l17 sig_type=std_logic lab=s6}
-C {devices/capa.sym} 640 20 0 0 {name=C1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -820 -300 0 0 {name=M9
 L=1
 W=4
@@ -345,54 +323,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -840 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
-C {devices/lab_wire.sym} -620 160 0 0 {name=l19 sig_type=std_logic lab=ncas}
-C {devices/lab_wire.sym} -640 -100 0 0 {name=l20 sig_type=std_logic lab=pcas}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M15
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -220 0 1 {name=l21 sig_type=std_logic lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=M16
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 -220 0 1 {name=l22 sig_type=std_logic lab=pcas}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -300 0 0 {name=M17
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 -220 0 1 {name=l23 sig_type=std_logic lab=gp}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -300 0 0 {name=M13
 L=0.5
 W=0.42
@@ -421,7 +351,48 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -380 0 0 {name=l24 sig_type=std_logic lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M15
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=M16
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -300 0 0 {name=M17
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 20 0 0 {name=M18
 L=0.5
 W=0.42
@@ -436,31 +407,60 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_wire.sym} 1400 -230 0 0 {name=l25 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1520 -60 0 1 {name=l26 sig_type=std_logic lab=ncas}
+C {devices/capa.sym} 640 20 0 0 {name=C1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
 C {devices/capa.sym} 900 270 0 0 {name=C2
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 200 0 0 {name=l27 sig_type=std_logic lab=ib}
 C {devices/capa.sym} 1020 270 0 0 {name=C3
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l28 sig_type=std_logic lab=inp}
 C {devices/capa.sym} 1140 270 0 0 {name=C4
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l29 sig_type=std_logic lab=inn}
 C {devices/capa.sym} 1260 270 0 0 {name=C5
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -400 -370 0 0 {name=l1 sig_type=std_logic lab=ib}
+C {devices/lab_wire.sym} 60 -350 0 0 {name=l2 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -280 -220 0 0 {name=l3 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 280 -220 0 1 {name=l4 sig_type=std_logic lab=inp}
+C {devices/lab_wire.sym} -240 0 0 0 {name=l5 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 240 0 0 1 {name=l6 sig_type=std_logic lab=d2}
+C {devices/lab_wire.sym} -500 -240 0 0 {name=l7 sig_type=std_logic lab=s7}
+C {devices/lab_pin.sym} -500 -180 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} -500 0 0 0 {name=l9 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} -500 160 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -500 230 0 0 {name=l11 sig_type=std_logic lab=s5}
+C {devices/lab_wire.sym} 500 -240 0 1 {name=l12 sig_type=std_logic lab=s8}
+C {devices/lab_pin.sym} 500 -180 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 -180 0 1 {name=l14 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 500 160 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 160 0 1 {name=l16 sig_type=std_logic lab=ncas}
+C {devices/lab_wire.sym} 500 230 0 1 {name=l17 sig_type=std_logic lab=s6}
+C {devices/lab_pin.sym} -840 -300 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {devices/lab_wire.sym} -620 160 0 0 {name=l19 sig_type=std_logic lab=ncas}
+C {devices/lab_wire.sym} -640 -100 0 0 {name=l20 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 920 -220 0 1 {name=l21 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1060 -220 0 1 {name=l22 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 1200 -220 0 1 {name=l23 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 820 -380 0 0 {name=l24 sig_type=std_logic lab=en}
+C {devices/lab_wire.sym} 1400 -230 0 0 {name=l25 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1520 -60 0 1 {name=l26 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 900 200 0 0 {name=l27 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1020 200 0 0 {name=l28 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1140 200 0 0 {name=l29 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l30 sig_type=std_logic lab=tail}
 N -280 -420 -280 -520 {}
 N -320 -420 -320 -480 {}
