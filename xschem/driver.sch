@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output driver with gain-enhanced feedforward compensation} -1500 -1160 0 0 0.5 0.5 {}
+T {Feedforward-compensated output driver} -1500 -1160 0 0 0.5 0.5 {}
 T {Local enable
 complement} -1340 -960 0 0 0.25 0.25 {}
 T {Bias mirror from ib. gm1, Av and gmf all come
@@ -37,8 +37,8 @@ T {Gain-enhanced voltage amplifier Av. The cross-coupled pair
 is half the diode width (gm ratio 0.47), so the loads cannot latch.} -860 440 0 0 0.25 0.25 {}
 T {Feedforward transconductor gmf.
 MF1 drives the sink mirror 1:12.} 360 -260 0 0 0.25 0.25 {}
-T {MKSL and MKNS hold
-the sink gates at vss
+T {MKNS and MKSL hold the gates
+of MS and MSR at vss
 in power-down} 100 440 0 0 0.25 0.25 {}
 T {Wire-load estimates} 1120 180 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1500 -200 0 0 {name=p3 lab=inp}
@@ -654,7 +654,7 @@ C {devices/lab_wire.sym} -1040 -80 0 0 {name=l17 sig_type=std_logic lab=rtap1}
 C {devices/lab_wire.sym} -1040 0 0 0 {name=l18 sig_type=std_logic lab=rtap2}
 C {devices/lab_wire.sym} -1040 160 0 0 {name=l19 sig_type=std_logic lab=rtap3}
 C {devices/lab_wire.sym} -1040 240 0 0 {name=l20 sig_type=std_logic lab=rtap4}
-C {devices/lab_wire.sym} -1120 100 0 0 {name=l21 sig_type=std_logic lab=rtap5}
+C {devices/lab_wire.sym} -1120 100 0 1 {name=l21 sig_type=std_logic lab=rtap5}
 C {devices/lab_wire.sym} -1200 -80 0 0 {name=l22 sig_type=std_logic lab=rtap6}
 C {devices/lab_wire.sym} -1200 0 0 0 {name=l23 sig_type=std_logic lab=rtap7}
 C {devices/lab_wire.sym} -1200 80 0 0 {name=l24 sig_type=std_logic lab=rtap8}
@@ -741,33 +741,45 @@ N 900 -500 900 400 {}
 N 980 -500 980 400 {}
 N -1040 -220 -1040 -300 {}
 N -1040 -190 -1040 -150 {}
-N -1060 -120 -1060 -40 {}
+N -1060 -120 -1090 -120 {}
+N -1090 -120 -1090 -40 {}
 N -1040 -90 -1040 -70 {}
-N -1060 -40 -1060 40 {}
+N -1060 -40 -1090 -40 {}
+N -1090 -40 -1090 40 {}
 N -1040 -10 -1040 10 {}
-N -1060 40 -1060 120 {}
+N -1060 40 -1090 40 {}
+N -1090 40 -1090 120 {}
 N -1040 70 -1040 90 {}
-N -1060 120 -1060 200 {}
+N -1060 120 -1090 120 {}
+N -1090 120 -1090 200 {}
 N -1040 150 -1040 170 {}
-N -1060 200 -1060 280 {}
+N -1060 200 -1090 200 {}
+N -1090 200 -1090 280 {}
 N -1040 230 -1040 250 {}
-N -1060 280 -1060 400 {}
+N -1060 280 -1090 280 {}
+N -1090 280 -1090 400 {}
 N -1040 310 -1040 340 {}
 N -1040 340 -1120 340 {}
 N -1120 340 -1120 -170 {}
 N -1120 -170 -1200 -170 {}
 N -1200 -170 -1200 -150 {}
-N -1220 -120 -1220 -40 {}
+N -1220 -120 -1250 -120 {}
+N -1250 -120 -1250 -40 {}
 N -1200 -90 -1200 -70 {}
-N -1220 -40 -1220 40 {}
+N -1220 -40 -1250 -40 {}
+N -1250 -40 -1250 40 {}
 N -1200 -10 -1200 10 {}
-N -1220 40 -1220 120 {}
+N -1220 40 -1250 40 {}
+N -1250 40 -1250 120 {}
 N -1200 70 -1200 90 {}
-N -1220 120 -1220 200 {}
+N -1220 120 -1250 120 {}
+N -1250 120 -1250 200 {}
 N -1200 150 -1200 170 {}
-N -1220 200 -1220 280 {}
+N -1220 200 -1250 200 {}
+N -1250 200 -1250 280 {}
 N -1200 230 -1200 250 {}
-N -1220 280 -1220 400 {}
+N -1220 280 -1250 280 {}
+N -1250 280 -1250 400 {}
 N -1200 310 -1200 400 {}
 N -1040 80 -820 80 {}
 N -900 140 -900 400 {}

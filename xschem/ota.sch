@@ -15,8 +15,9 @@ for flicker noise, wells on
 the tail} -150 -160 0 0 0.25 0.25 {}
 T {Mirrors 10/20 nfet and 20/10 pfet, large area and low gm
 to keep their flicker below the pair} -330 440 0 0 0.25 0.25 {}
-T {Cascodes with L = 2 for
-84 dB to 86 dB of gain} 600 -110 0 0 0.25 0.25 {}
+T {Cascodes at L = 2, long
+enough for 84 dB to 86 dB
+of OTA gain} 600 -110 0 0 0.25 0.25 {}
 T {Cascode gates from
 long diodes at 1 uA} -900 440 0 0 0.25 0.25 {}
 T {Enable inverter and clamps,
