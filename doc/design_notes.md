@@ -110,3 +110,11 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 | `driver_range` (its rows are judged at ss_cold only) | 10.7 s |
 
 A whole `signoff run signoff/mamey_lead.toml` with the planted fault took 17 s of wall time and 1 min 53 s of CPU time on 8 cores.
+
+## Schematics
+
+### Port order taken from the drawing
+The first wired bias drawing netlisted as `.subckt bias iref en vdd vss ib_ota ib_drv`. Without a symbol, xschem orders the ports of a cell by the order of its pin instances in the file, and with a symbol beside the schematic it takes the order of the symbol's pins. The pins of every schematic and symbol under `xschem/` now follow the subcircuit order, and you must keep that order when you edit either file.
+
+### Operating point moved with the element order
+The first wired cells gave the same elements as before in another order, and `signoff sim signoff/mamey_lead.toml gain --corner tt` read the OTA inputs at 0.89876 V instead of 0.89867 V and fL at 0.005501 Hz instead of 0.0055068 Hz (gain 39.968 dB in both, schematic). The OTA inputs hang on the pseudo-resistors, so the solver holds their operating point only loosely, and the order of the matrix moves it. Each of the four cells moved it on its own. The instances of every schematic are now in the order of the old netlist, the netlists equal the old ones apart from the path comment, and `gain` and `driver_loop` at tt give the same figures to the last printed digit. Keep the instance order when you redraw a cell.
