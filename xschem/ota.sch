@@ -14,13 +14,15 @@ because the pair is in weak inversion and the mirrors are not} -100 -640 0 0 0.2
 T {Input pair 80/3.2 (256 um2)
 for flicker noise, wells on
 the tail} -150 -160 0 0 0.25 0.25 {}
-T {Mirrors 20/20 nfet and 40/10 pfet, long for low gm
+T {Mirrors 20/20 nfet and 80/10 pfet, long for low gm
 so that their flicker stays below the pair's} -330 440 0 0 0.25 0.25 {}
 T {Cascodes at L = 2, wide enough
 to stay saturated at 8 uA
 with a slow pfet at 85 C} 600 -110 0 0 0.25 0.25 {}
-T {Cascode gates from
-long diodes at 1 uA} -900 440 0 0 0.25 0.25 {}
+T {Cascode gates from long diodes
+at 1 uA. M12 is 0.84 wide so that pcas
+leaves the pfet cascode 0.3 V above
+the output on the fs corner at 85 C} -900 440 0 0 0.25 0.25 {}
 T {Enable inverter and clamps,
 L = 0.5 for low leakage at ff_hot} 840 -640 0 0 0.25 0.25 {}
 T {Wire-load estimates} 860 130 0 0 0.25 0.25 {}
@@ -215,7 +217,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -300 0 1 {name=M7
 L=10
-W=40
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,7 +231,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -300 0 0 {name=M8
 L=10
-W=40
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,7 +245,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -520 -180 0 0 {name=M7C
 L=2
-W=16
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -257,7 +259,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -180 0 1 {name=M8C
 L=2
-W=16
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,7 +315,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -180 0 0 {name=M12
 L=6
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
