@@ -1,0 +1,31 @@
+* 4 pA on the inverting input alone, read at that input
+* twice the noise of 1 pA, 25.44 uVrms
+*expect vout_rms_uv 25.44 0.2
+*expect junction_inn_s 7.732e-11 0.04e-11
+*expect junction_inp_s 0 1e-20
+.temp 27
+vin drive 0 dc 0 ac 1
+rdc drive inp 1e18
+cinp inp 0 10p
+rdcn drive inn 1e18
+cinn inn 0 10p
+rjunction_inp junction_inp 0 1e30
+vjunction_inp junction_inp 0 0
+fjunction_inp inp 0 vjunction_inp 1
+rjunction_inn junction_inn 0 1e30
+vjunction_inn junction_inn 0 0
+fjunction_inn inn 0 vjunction_inn 1
+.control
+op
+let temp_c = 27
+let inp_current_a = 0
+let inn_current_a = 4e-12
+let inp_conductance_s = 0
+let inn_conductance_s = 0
+.include benches/measure/junction_noise.ngs
+if junction_ready > 0
+  noise v(inn) vin dec 50 0.5 150
+  .include benches/measure/noise.ngs
+end
+.endc
+.end
