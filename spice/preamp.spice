@@ -17,8 +17,8 @@ xb b middle middle middle sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 .ends
 
 * Pseudo-resistor, ten pairs in series
-* The resistance of one pair drops to about 3e11 Ohm at ff_hot,
-* and ten pairs keep fL near 0.35 Hz there.
+* The resistance of one pair drops to about 3e11 Ohm at 85 C on the fast
+* corners. Ten pairs keep it near 0.35 pS there, under the switch junction.
 .subckt preamp_pseudo a b
 x1 a n1 preamp_pair
 x2 n1 n2 preamp_pair
@@ -38,7 +38,10 @@ x10 n9 b preamp_pair
 * sits at zero bias, so it leaks nothing to a rail. An nfet's drain there
 * leaks about 0.23 pA at 85 C, and the shot noise of that current reaches
 * the input as i/(2 pi f C1). The drain is the middle diffusion, whose
-* sidewall along the field is only its two ends.
+* sidewall along the field is only its two ends. The junction still adds
+* about 0.9 pS at 85 C, which sets C2 at 3 units for fL under 0.5 Hz.
+* L = 1 keeps the off channel under 0.1 pS, and W = 6 charges C1 within
+* the settle interval at ss_cold.
 .subckt preamp_switch input side settle_n
 xp input settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -46,7 +49,7 @@ xp input settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
-* Local inverter for the pfet side of the switches
+* Local inverter for the switch gates
 .subckt preamp_inverter input output vdd vss
 xp output input vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -90,7 +93,7 @@ cwn inn vss 5f
 xnet elp eln inp inn vpre vmid settle vdd vss preamp_network
 xota inp inn vpre ib en vdd vss ota
 
-* Load for fH near 20 kHz, bottom plate on vss
+* Load for fH near 50 kHz, bottom plate on vss
 xload vpre vss preamp_load
 
 * Wire-load estimate, output line
