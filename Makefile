@@ -7,15 +7,17 @@ CONFIG := signoff/mamey_lead.toml
 CELLS := bias midrail ota driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
+LAYOUT_GDS := build/layout/driver.gds
+PYTHON_EXE ?= python3
 BENCH ?= wakeup
 CORNER ?= tt
 
-.PHONY: main build netlists check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check
+.PHONY: main build netlists layout layout-png check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check
 main: build
 	signoff sim $(CONFIG) wakeup --corner tt
 	signoff sim $(CONFIG) burst --corner tt
 
-build: netlists rtl check-built
+build: netlists rtl layout check-built
 
 netlists: $(NETLISTS)
 
@@ -31,9 +33,23 @@ build/xschem/%.spice: xschem/%.sch
 
 include rtl/rtl.mk
 
+# Driver layout from its Magic script
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/driver.tcl
+	@mkdir -p $(@D)
+	@echo "layout $<"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >$(@D)/driver.log 2>&1 || true
+	@test -s $@ || { echo "error: magic wrote no $@ (see $(@D)/driver.log)" >&2; exit 1; }
+
+# Picture of the driver layout for the documents
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/driver_png.py $(LAYOUT_GDS) doc/driver_layout.png
+
 # Stop before any simulation when a built file is missing
 check-built:
-	@for file in $(NETLISTS) $(SEQUENCER_VVP); do \
+	@for file in $(NETLISTS) $(SEQUENCER_VVP) $(LAYOUT_GDS); do \
 	  test -s $$file || { echo "error: $$file is missing; run make build" >&2; exit 1; }; \
 	done
 

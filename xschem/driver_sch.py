@@ -73,11 +73,6 @@ def build(p):
         label(x, y + 30, minus)
         label(x - 20, y, body)
 
-    def capa(name, x, y, net, value):
-        lines.append(f'C {{devices/capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\nfootprint=1206\ndevice="ceramic capacitor"}}')
-        label(x, y - 30, net)
-        label(x, y + 30, 'vss')
-
     def text(x, y, s):
         lines.append(f'T {{{s}}} {x} {y} 0 0 0.25 0.25 {{}}')
 
@@ -160,15 +155,6 @@ def build(p):
     mos('MKNB', n, x0 + 400, y0, 'nb', 'enb', 'vss', 'vss', 1, 0.5)
     mos('MKNS', n, x0 + 600, y0, 'ns', 'enb', 'vss', 'vss', 2, 0.15)
     mos('MKSL', n, x0 + 800, y0, 'slew', 'enb', 'vss', 'vss', 1, 0.5)
-
-    # wire loads
-    x0, y0 = 100, 1050
-    text(x0 - 60, y0 - 120, 'Wire-load estimates')
-    for i, (net, value) in enumerate([('v1', '5f'), ('fa', '3f'), ('fb', '3f'), ('ns', '5f'), ('nb', '10f'),
-                                      ('slew', '3f'), ('vcas', '5f'), ('tail3', '3f'), ('out', '20f')]):
-        capa(f'CW{i + 1}', x0 + 100 * i, y0, net, value)
-    text(x0 - 60, y0 + 80, 'MIM bottom-plate estimate, 2% of Cc')
-    capa('CBP', x0 + 1000, y0, 'out', '82f')
     return '\n'.join(lines) + '\n'
 
 
