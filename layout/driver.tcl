@@ -222,7 +222,9 @@ proc source_stub {name track} {
 # Floorplan
 
 # Trunks on m3 in the left corridor, one per net, out nearest the devices
-set trunk_nets {vss vdd en enb ib nb inp inn tail1 tail2 tail3 m1d slew ns fa fb v1 out}
+# fa and fb swing in antiphase, so they keep v1 between them here and quiet nets
+# between them in every row. Their coupling counts twice in the feedforward pole.
+set trunk_nets {vss vdd en enb ib nb inp inn tail1 tail2 tail3 m1d slew ns fa v1 fb out}
 set x 0.6
 foreach net $trunk_nets {
     set trunk($net) $x
@@ -246,20 +248,20 @@ proc tracks {base nets} {
     }
 }
 
-# NMOS input row: VA pair, cascodes, first-stage pair
+# NMOS input row: cascodes, VA pair, first-stage pair
 set x_end_n1 [row $x_devices $y_n1 {
-    {DN1 nfet_01v8_lvt 5 0.5 1}
-    {M3a nfet_01v8_lvt 5 0.5 2}
-    {M4a nfet_01v8_lvt 5 0.5 2}
-    {M4b nfet_01v8_lvt 5 0.5 2}
-    {M3b nfet_01v8_lvt 5 0.5 2}
-    {DN2 nfet_01v8_lvt 5 0.5 1}
     {DN3 nfet_01v8_lvt 2.5 0.5 1}
     {MC3a nfet_01v8_lvt 2.5 0.5 2}
     {MC4a nfet_01v8_lvt 2.5 0.5 2}
     {MC4b nfet_01v8_lvt 2.5 0.5 2}
     {MC3b nfet_01v8_lvt 2.5 0.5 2}
     {DN4 nfet_01v8_lvt 2.5 0.5 1}
+    {DN1 nfet_01v8_lvt 5 0.5 1}
+    {M3a nfet_01v8_lvt 5 0.5 2}
+    {M4a nfet_01v8_lvt 5 0.5 2}
+    {M4b nfet_01v8_lvt 5 0.5 2}
+    {M3b nfet_01v8_lvt 5 0.5 2}
+    {DN2 nfet_01v8_lvt 5 0.5 1}
     {DN5 nfet_01v8_lvt 10 1 1}
     {M1a nfet_01v8_lvt 10 1 2}
     {M2a nfet_01v8_lvt 10 1 2}
@@ -327,10 +329,10 @@ set x_end_p2 [row $x_ma $y_p2 {{MA pfet_01v8 10 0.5 40}}]
 well {DP1 MD3a MD4a MX3 MX4 MD4b MD3b DP2 DP3 ML1 ML2 DP4 DP5 MBD MBN MT3 DP6 MENP MSW MKIB MKV1}
 well {DF1 MF1a MF2a MF2b MF1b DF2}
 
-tracks [expr {$y_n1 + 1.0}] {tail2 c3 c4 fa_n fb_n vcas inp_n inn_n tail1_n v1_n m1d_n}
+tracks [expr {$y_n1 + 1.0}] {fa_n c3 tail2 vcas c4 fb_n inp_n inn_n tail1_n v1_n m1d_n}
 tracks [expr {$y_n2 + 0.43}] {out_n ns_n slew_n enb_n en_n nb_n tail1 tail2_n}
-tracks [expr {$y_p1 + 0.36}] {fa_p fb_p m1d v1_p ib nb tail3_p en enb rtop}
-tracks [expr {$y_p2 + 0.6}] {vdd_p fa fb ns slew tail3 v1 out}
+tracks [expr {$y_p1 + 0.36}] {fa_p ib nb tail3_p fb_p m1d v1_p en enb rtop}
+tracks [expr {$y_p2 + 0.6}] {fa vdd_p tail3 fb ns slew v1 out}
 
 # Hookups
 
@@ -560,8 +562,8 @@ proc run {net track_y x_to {from_trunk 1}} {
 }
 
 run tail2 $track(tail2) [col M3b 1]
-run c3 $track(c3) [list [col M3a 0] [col MC3b 1]] 0
-run c4 $track(c4) [list [col M4a 0] [col MC4b 1]] 0
+run c3 $track(c3) [list [col MC3a 1] [col M3b 0]] 0
+run c4 $track(c4) [list [col MC4a 1] [col M4b 0]] 0
 run fa $track(fa_n) [col MC3b 0]
 run fb $track(fb_n) [col MC4b 0]
 run vcas $track(vcas) [list [col MC3a 2] $x_vcas] 0
