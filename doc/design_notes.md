@@ -110,3 +110,39 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 | `driver_range` (its rows are judged at ss_cold only) | 10.7 s |
 
 A whole `signoff run signoff/mamey_lead.toml` with the planted fault took 17 s of wall time and 1 min 53 s of CPU time on 8 cores.
+
+## Driver layout
+
+The driver is drawn by `layout/driver.tcl` from the PDK's own Magic device generators, and `make layout` writes `build/layout/driver.gds`. `signoff run signoff/driver.toml` checks it (KLayout and Magic DRC, LVS, extraction with capacitance only) and judges the phase margin on the extracted netlist at tt, ss_cold, ff_hot and fs_hot. The picture `doc/driver_layout.png` is made by `make layout-png`.
+
+The devices stand in four rows above one another, with the Miller capacitor on top and the cascode bias divider on the right. Each device has its own guard ring, the rings of a row sit on one m1 rail, and every net leaves its devices on m2 straps, rises on short m3 stubs to an m4 track of its row and meets the other rows on an m3 trunk in the corridor on the left. The pairs M1/M2, M3/M4, MC3/MC4 and MF1/MF2 are each split into four units in the order ABBA, the VA loads are interdigitated (MD3 MD4 MX3 MX4 MD4 MD3), MS is split in two around its mirror diode MND1, and every matched group has a dummy at each end.
+
+### Shared guard ring sides refused by Magic
+The first placement let neighbouring devices share one ring side. Magic's full DRC reported 548 errors where two cells' tap contacts overlapped, wherever the neighbours differed in height, and KLayout saw nothing wrong there. The rings now stand 0.5 um apart, a parent m1 rail on the ring bottoms joins them, and a parent n-well covers each pfet group, so the gaps stay in the well.
+
+### Feedforward pole lowered by the coupling of fa and fb
+In the first extraction fa and fb ran on neighbouring m4 tracks in all three rows and on neighbouring trunks, with 10.5 fF between them and 34 fF on each. Because they swing in antiphase, the coupling counts twice. `signoff sim signoff/driver.toml driver_loop --corner tt` gave a feedforward pole of 13.4 MHz (21 MHz to 25 MHz on the schematic) and a phase margin of 78.3 deg. A copy of that run's deck, run by hand, located the loss:
+
+| Capacitors removed from the extracted netlist | Feedforward pole | Phase margin |
+|---|---|---|
+| none | 13.4 MHz | 78.3 deg |
+| those on fa and fb | 20.8 MHz | 83.1 deg |
+| those on ns | 14.6 MHz | 79.3 deg |
+| those on c3 and c4 | 14.0 MHz | 78.8 deg |
+
+The tracks of quiet nets now separate fa from fb in every row, the v1 trunk runs between their trunks, and the cascodes moved next to the corridor, which shortens the fa and fb tracks of the input row. The coupling fell to 1.6 fF and the total to 30 fF on each, and the feedforward pole rose to 15.1 MHz at tt with a phase margin of 79.9 deg (extracted layout, same command).
+
+### Extracted driver figures
+From `signoff sim signoff/mamey_lead.toml driver_loop` and `driver_step` at each corner, and `signoff sim signoff/driver.toml driver_loop --corner fs_hot`, all on the extracted layout:
+
+| Corner | Phase margin | Unity-gain bandwidth | Feedforward pole | Doublet ratio | 0.1% settling |
+|---|---|---|---|---|---|
+| tt | 79.9 deg | 3.50 MHz | 15.1 MHz | 0.89 | 1.32 us |
+| ss_cold | 81.2 deg | 3.64 MHz | 16.4 MHz | 0.82 | 1.32 us |
+| ff_hot | 79.0 deg | 3.16 MHz | 14.0 MHz | 0.99 | 1.29 us |
+| fs_hot | 78.8 deg | 2.97 MHz | 12.9 MHz | 0.99 | not run |
+
+Note that Magic also extracts 203 fF between out and v1 next to the two MIM units, about 5% of Cc.
+
+### Mismatch samples of the channel with the extracted driver
+With the extracted driver, samples 8 and 18 of the 20 in `cmrr` at tt do not find an operating point. ngspice falls back to a transient operating point, the channel then has a differential gain of -23 dB and -19 dB, and `cmrr.cmrr_db` reads 42.0 dB (`signoff sim signoff/mamey_lead.toml cmrr --corner tt`). The same samples with the driver's schematic converge and give 86.9 dB at worst, with or without the former wire-load estimates, so the removal of those estimates is not the cause. The cause is not found yet.
