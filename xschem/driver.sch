@@ -40,7 +40,6 @@ MF1 drives the sink mirror 1:12.} 360 -260 0 0 0.25 0.25 {}
 T {MKNS and MKSL hold the gates
 of MS and MSR at vss
 in power-down} 100 440 0 0 0.25 0.25 {}
-T {Wire-load estimates} 1120 180 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1500 -200 0 0 {name=p3 lab=inp}
 C {devices/iopin.sym} -1500 -160 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} 1060 -560 0 1 {name=p7 lab=out}
@@ -584,56 +583,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 1160 330 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1260 330 0 0 {name=CW2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1360 330 0 0 {name=CW3
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1460 330 0 0 {name=CW4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1560 330 0 0 {name=CW5
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1660 330 0 0 {name=CW6
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} -900 110 0 0 {name=CW7
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 1760 330 0 0 {name=CW8
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 900 -530 0 0 {name=CW9
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 980 -530 0 0 {name=CBP
-m=1
-value=82f
-footprint=1206
-device="ceramic capacitor"}
 C {devices/lab_pin.sym} -1200 -700 0 1 {name=l1 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -1100 -860 0 0 {name=l2 sig_type=std_logic lab=en}
 C {devices/lab_wire.sym} -960 -760 0 0 {name=l3 sig_type=std_logic lab=ib}
@@ -682,13 +631,6 @@ C {devices/lab_wire.sym} 60 80 0 0 {name=l45 sig_type=std_logic lab=slew}
 C {devices/lab_pin.sym} 200 200 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l47 sig_type=std_logic lab=enb}
 C {devices/lab_wire.sym} 560 100 0 1 {name=l48 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 1160 260 0 0 {name=l49 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 1260 260 0 0 {name=l50 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1360 260 0 0 {name=l51 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1460 260 0 0 {name=l52 sig_type=std_logic lab=ns}
-C {devices/lab_pin.sym} 1560 260 0 0 {name=l53 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1660 260 0 0 {name=l54 sig_type=std_logic lab=slew}
-C {devices/lab_pin.sym} 1760 260 0 0 {name=l55 sig_type=std_logic lab=tail3}
 C {devices/lab_pin.sym} -1300 -300 0 0 {name=l56 sig_type=std_logic lab=vdd}
 N -1280 -860 -1280 -1000 {}
 N -1280 -540 -1280 -400 {}
@@ -737,8 +679,6 @@ N 560 -860 560 -1000 {}
 N 560 -830 560 -770 {}
 N 780 -770 780 -1000 {}
 N 780 -560 1060 -560 {}
-N 900 -500 900 400 {}
-N 980 -500 980 400 {}
 N -1040 -220 -1040 -300 {}
 N -1040 -190 -1040 -150 {}
 N -1060 -120 -1090 -120 {}
@@ -782,7 +722,6 @@ N -1220 280 -1250 280 {}
 N -1250 280 -1250 400 {}
 N -1200 310 -1200 400 {}
 N -1040 80 -820 80 {}
-N -900 140 -900 400 {}
 N -860 -200 -860 -300 {}
 N -640 -200 -640 -300 {}
 N -440 -200 -440 -300 {}
@@ -838,22 +777,8 @@ N 620 140 560 140 {}
 N 780 200 780 400 {}
 N 600 200 740 200 {}
 N 780 170 780 -740 {}
-N 1160 360 1160 400 {}
-N 1160 300 1160 260 {}
-N 1260 360 1260 400 {}
-N 1260 300 1260 260 {}
-N 1360 360 1360 400 {}
-N 1360 300 1360 260 {}
-N 1460 360 1460 400 {}
-N 1460 300 1460 260 {}
-N 1560 360 1560 400 {}
-N 1560 300 1560 260 {}
-N 1660 360 1660 400 {}
-N 1660 300 1660 260 {}
-N 1760 360 1760 400 {}
-N 1760 300 1760 260 {}
 N -1500 -1000 780 -1000 {}
 N -1400 -400 -80 -400 {}
 N -1400 -400 -1400 400 {}
-N -1500 400 1760 400 {}
+N -1500 400 780 400 {}
 N -1300 -300 300 -300 {}
