@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/mamey_lead.toml
+DRIVER_CONFIG := signoff/driver.toml
 CELLS := bias midrail ota driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
@@ -73,10 +74,12 @@ test-generated:
 # What CI runs
 test: build test-generated test-rtl test-measures signoff
 
+# Both configurations run whole, the channel's and the drawn driver's
 signoff: check-built
 	@echo "== pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(DRIVER_CONFIG)
 
 # Driver follower range at the slow, cold corner
 driver-range: build
