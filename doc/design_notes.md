@@ -25,6 +25,28 @@ With a pfet_01v8_lvt half, the gate leaked 0.198 pA to vss at ff_hot and the OTA
 ### Offset run with a failed operating point
 In amplify mode one or two of 20 mismatch samples did not converge and read 0.85 V of offset. The `offset` bench now holds the fast-settle reset, which is the state from which every burst starts, and all 20 samples converge (3 sigma 6.2 mV at tt).
 
+## Input noise with the junctions counted
+
+BSIM4 in ngspice gives the junctions no noise, and on the OTA inputs at 85 C they are the largest source. The `noise` bench now adds, at each input, a noise-only current of 2qI for the junction current and 4kT times the conductance of every junction on that node, and 4kT times the pseudo-resistor's conductance, read from a replica biased at the same node voltages. The replica's conductance includes the channel, whose noise BSIM4 already counts, so the pseudo-resistor term is an upper bound. The entries below are the failures met on the way to 5 uVrms with these sources counted, each from `signoff sim` of the named bench on the schematic.
+
+### Transmission-gate switch too noisy at 85 C
+The transmission gate of the first cut puts an nfet_01v8_lvt drain and a pfet_01v8 drain on each OTA input. At 85 C they carry 0.23 pA and 0.16 pA, whose shot noise adds even though their currents cancel. With C1 of 100 units the bench read about 9 uV at ff_hot, and with C1 of 300 units still 5.29 uV at ff_hot and 5.85 uV at fs_hot. The kit's junctions leak mostly along their field sidewall, and the lvt pfet's sidewall current density is a quarter of the nfet's and a fifth of the regular pfet's. The switch became one pfet_01v8_lvt whose drain is the middle diffusion, so only its two ends face the field.
+
+### Switch well on vdd pulled the inputs up
+With the new pfet's well on vdd, its drain junction is reverse biased, and its gmin of 1e-13 to vdd outweighs the ten pseudo-resistor pairs, whose twenty junction gmins in series give 5 fS. The OTA inputs sat at 1.47 V at tt and the gain read 39.57 dB with fH of 1.3 kHz (`gain`). The well now sits on the switch's own side node, `vmid` or `vpre`, so its junction has zero bias and no current to a rail, real or from gmin.
+
+### Zero-bias junction raised fL
+At zero bias the switch junction conducts about 0.8 pS at 85 C, and a 0.35 um channel added 0.31 pS more through its off-state leakage. With C2 of one unit fL read 1.22 Hz at ff_hot. L of 1 um brings the channel under 0.1 pS, and C1 of 300 units with C2 of 3 units puts fL at 0.45 Hz at ff_hot and 0.48 Hz at fs_hot. The larger C1 also divides the junction noise referred to the input by three.
+
+### Wake-up with 50 pF of C1
+With C1 tripled, the offset step kicks the non-inverting input to 0.23 V while the channel is off, and the 48 kOhm mid-rail could not recharge C1 through the switch in the settle interval. `vmid` was 48 mV from its final value at release at ss_cold and -0.3 V, and the output railed at 1.3 V (`wakeup`). The mid-rail strings were cut to 4 x 0.35/6 (12 kOhm Thevenin, 37 uA), with the header and footer widened to 16/0.5 and 4/0.5, and the switch widened to 6/1. The error at ready then read 1.60 mV, because the release step decays with the preamplifier time constant. Halving the preamplifier load to 12 units raised fH from 30 kHz to 50 kHz, and the error fell to 0.17 mV at ss_cold (`wakeup`), with the preamplifier loop margin still 105 deg or more.
+
+### OTA mirror flicker at twice the current
+Most of the remaining noise was the nfet mirrors' flicker (88% at fs_hot). Referred to the input it falls with the current, because the pair is in weak inversion and the mirrors are not, and with the square of L. The kit bins nfet_01v8 only up to L of 20 um, so an L of 30 um failed with "could not find a valid modelname". The tail current was doubled to 16 uA and the nfet mirrors widened to 20/20, which gave 3.7 uV to 4.25 uV over the corners.
+
+### Output headroom at fs_hot
+With the doubled current, the burst slope gain read 39.49 dB at fs_hot against 39.93 dB at ss_cold (`burst`). The pfet mirror and its cascode were near triode with a slow pfet at 85 C, and `pcas` left the cascode too little room above the output. The pfet mirror became 80/10 with 32/2 cascodes and the pcas diode 0.84/6, which gave 39.87 dB.
+
 ## OTA and preamplifier
 
 ### No headroom with regular-Vt bias devices
