@@ -30,7 +30,7 @@ In amplify mode one or two of 20 mismatch samples did not converge and read 0.85
 BSIM4 in ngspice gives the junctions no noise, and on the OTA inputs at 85 C they are the largest source. The `noise` bench now adds, at each input, a noise-only current of 2qI for the junction current and 4kT times the conductance of every junction on that node, and 4kT times the pseudo-resistor's conductance, read from a replica biased at the same node voltages. The replica's conductance includes the channel, whose noise BSIM4 already counts, so the pseudo-resistor term is an upper bound. The entries below are the failures met on the way to 5 uVrms with these sources counted, each from `signoff sim` of the named bench on the schematic.
 
 ### Transmission-gate switch too noisy at 85 C
-The transmission gate of the first cut puts an nfet_01v8_lvt drain and a pfet_01v8 drain on each OTA input. At 85 C they carry 0.23 pA and 0.16 pA, whose shot noise adds even though their currents cancel. With C1 of 100 units the bench read about 9 uV at ff_hot, and with C1 of 300 units still 5.29 uV at ff_hot and 5.85 uV at fs_hot. The kit's junctions leak mostly along their field sidewall, and the lvt pfet's sidewall current density is a quarter of the nfet's and a fifth of the regular pfet's. The switch became one pfet_01v8_lvt whose drain is the middle diffusion, so only its two ends face the field.
+The transmission gate of the first cut puts an nfet_01v8_lvt drain and a pfet_01v8 drain on each OTA input. At 85 C they carry 0.23 pA and 0.16 pA, whose shot noise adds even though their currents cancel. The review of the first cut estimated 9.0 uV at ff_hot with C1 of 100 units. With C1 of 300 units this bench still read 5.29 uV at ff_hot and 5.85 uV at fs_hot. The kit's junctions leak mostly along their field sidewall, and the lvt pfet's sidewall current density is a quarter of the nfet's and a fifth of the regular pfet's. The switch became one pfet_01v8_lvt whose drain is the middle diffusion, so only its two ends face the field.
 
 ### Switch well on vdd pulled the inputs up
 With the new pfet's well on vdd, its drain junction is reverse biased, and its gmin of 1e-13 to vdd outweighs the ten pseudo-resistor pairs, whose twenty junction gmins in series give 5 fS. The OTA inputs sat at 1.47 V at tt and the gain read 39.57 dB with fH of 1.3 kHz (`gain`). The well now sits on the switch's own side node, `vmid` or `vpre`, so its junction has zero bias and no current to a rail, real or from gmin.
