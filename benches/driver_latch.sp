@@ -6,8 +6,13 @@ Vss vss 0 0
 Ven enr 0 {vdd}
 Ren enr en 1k
 
-* Bias block stand-in
-Iib ib vss 10u
+* Bias block from the bench reference, with an OTA follower on its other output
+.include benches/fixture.spice
+Xref iref reference
+Xbias iref en ib_ota ib vdd vss bias
+Vmid mid 0 {vdd/2}
+Xota mid ota_out ota_out ib_ota en vdd vss ota
+Cota ota_out vss 2p
 
 * Differential ramp around mid-rail, -30 mV to 30 mV and back, 20 us each way
 Vplus inpr 0 pwl(0 {vdd/2-0.015} 2u {vdd/2-0.015} 22u {vdd/2+0.015} 42u {vdd/2-0.015})

@@ -6,8 +6,15 @@ Vss vss 0 0
 Ven enr 0 {vdd}
 Ren enr en 1k
 
-* Bias block stand-in and input at mid-rail
-Iib ib vss 10u
+* Bias block from the bench reference, with an OTA follower on its other output
+.include benches/fixture.spice
+Xref iref reference
+Xbias iref en ib_ota ib vdd vss bias
+Vmid mid 0 {vdd/2}
+Xota mid ota_out ota_out ib_ota en vdd vss ota
+Cota ota_out vss 2p
+
+* Input at mid-rail
 Vin inr 0 {vdd/2}
 Rin inr inp 1k
 

@@ -6,8 +6,14 @@ Vss vss 0 0
 Ven enr 0 {vdd}
 Ren enr en 1k
 
-* Bias block stand-in and mid-rail reference for the error
-Iib ib vss 10u
+* Bias block from the bench reference, with an OTA follower on its other output
+.include benches/fixture.spice
+Xref iref reference
+Xbias iref en ib_ota ib vdd vss bias
+Xota half ota_out ota_out ib_ota en vdd vss ota
+Cota ota_out vss 2p
+
+* Mid-rail reference for the error and the OTA
 Vhalf half 0 {vdd/2}
 Rhalf half 0 1meg
 

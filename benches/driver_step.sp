@@ -6,8 +6,13 @@ Vss vss 0 0
 Ven enr 0 {vdd}
 Ren enr en 1k
 
-* Bias block stand-in
-Iib ib vss 10u
+* Bias block from the bench reference, with an OTA follower on its other output
+.include benches/fixture.spice
+Xref iref reference
+Xbias iref en ib_ota ib vdd vss bias
+Vmid mid 0 {vdd/2}
+Xota mid ota_out ota_out ib_ota en vdd vss ota
+Cota ota_out vss 2p
 
 * Step up at 2 us and down at 6 us around mid-rail, 10 ns edges
 Vin inr 0 pwl(0 {vdd/2-0.025} 2u {vdd/2-0.025} 2.01u {vdd/2+0.025} 6u {vdd/2+0.025} 6.01u {vdd/2-0.025})

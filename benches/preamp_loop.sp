@@ -2,11 +2,23 @@ preamp loop phase margin
 
 .include spice/preamp.spice
 
-* Supplies and bias
+* Supplies and enable
 vdd vdd 0 {vdd}
-iib ib 0 2u
 ven enin 0 {vdd}
 ren enin en 1k
+
+* One bias block for each mode, with a driver follower at mid-rail on its other output
+* Each OTA needs its own block, because two OTA bias diodes on one node split its current.
+.include benches/fixture.spice
+vhalf half 0 {vdd/2}
+xrefa irefa reference
+xbiasa irefa en iba ibdrva vdd 0 bias
+xdrva half douta douta ibdrva en vdd 0 driver
+cdouta douta 0 200p
+xrefs irefs reference
+xbiass irefs en ibs ibdrvs vdd 0 bias
+xdrvs half douts douts ibdrvs en vdd 0 driver
+cdouts douts 0 200p
 
 * Mid-rail stand-in with decoupling
 vmsrc vmsrc 0 {vdd/2}
@@ -25,7 +37,7 @@ ren_ en_ eln 10k
 vsa stina 0 0
 rsa stina settlea 1k
 xneta elp eln inpa fba vprea vmid settlea vdd 0 preamp_network
-xotaa inpa gatea vprea ib en vdd 0 ota
+xotaa inpa gatea vprea iba en vdd 0 ota
 xloada vprea 0 preamp_load
 cwoa vprea 0 10f
 cdrva vprea 0 0.3p
@@ -37,13 +49,18 @@ vinja inja 0 dc 0 ac 1
 vss_ stins 0 {vdd}
 rss stins settles 1k
 xnets elp eln inps fbs vpres vmid settles vdd 0 preamp_network
-xotas inps gates vpres ib en vdd 0 ota
+xotas inps gates vpres ibs en vdd 0 ota
 xloads vpres 0 preamp_load
 cwos vpres 0 10f
 cdrvs vpres 0 0.3p
 lbrs fbs gates 1e9
 cbrs gates injs 1
 vinjs injs 0 dc 0 ac 1
+
+* Start the operating point with the OTA inputs at mid-rail. Without it gmin
+* and source stepping fail at tt, and the fallback transient operating point
+* leaves the inputs near 0.56 V.
+.nodeset v(inpa)={vdd/2} v(gatea)={vdd/2} v(inps)={vdd/2} v(gates)={vdd/2}
 
 .control
 op
