@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem/home
 BENCH ?= wakeup
 CORNER ?= tt
 
-.PHONY: main build netlists check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check
+.PHONY: main build netlists check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check crossings
 main: build
 	signoff sim $(CONFIG) wakeup --corner tt
 	signoff sim $(CONFIG) burst --corner tt
@@ -84,3 +84,7 @@ gmin-check: build
 	    signoff sim build/gmin/mamey_lead_gmin_$$value.toml $$bench --corner tt || true; \
 	  done; \
 	done
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: build
+	python3 tests/crossings.py
