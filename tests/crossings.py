@@ -90,7 +90,9 @@ def run_one(bench, offset, corner):
 
     figures, problems = {}, []
     logs = sorted(folder.glob("**/run.log"))
-    if result.returncode != 0:
+    # signoff sim also exits with 1 when a row is missed, which the table marks itself
+    row_missed = any(line.startswith("row ") and ", missed" in line for line in result.stdout.splitlines())
+    if result.returncode != 0 and not (result.returncode == 1 and row_missed):
         problems.append(f"signoff sim exited with {result.returncode}")
     if len(logs) != 1:
         problems.append(f"{len(logs)} run logs instead of one")
