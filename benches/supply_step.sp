@@ -5,7 +5,7 @@
 .include spice/sequencer.spice
 .include benches/fixture.spice
 
-* 50 mV step at 100 us, toward 1.8 V, so the supply stays within 1.62 V to 1.98 V
+* 50 mV step at 100 us, down above 1.8 V and up elsewhere, so the supply stays in its range
 .param supply_step = {vdd > 1.8 ? -0.05 : 0.05}
 vdd vdd 0 pwl(0 {vdd} 100u {vdd} 100.1u {vdd + supply_step})
 xref iref reference

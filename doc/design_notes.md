@@ -88,6 +88,7 @@ A low `enable` that waits for the two-flop synchronizer leaves `ready` high and 
 | `make gmin-check` | see the gmin entry above |
 | `make sim BENCH=wakeup CORNER=ss_cold` | OTA input difference at release 0.007 mV (-0.3 V) and -0.024 mV (+0.3 V), `vmid` within 0.054 mV of its final value, `error_mv` 0.056 and 0.354 |
 | `make driver-range` | linear from 0.476 V to 1.164 V at ss_cold, against 0.61 V to 1.01 V needed |
+| `make crossings` | see the crossings section below, one miss (`noise` at fs, 85 C and 1.62 V) |
 | `make sequencer-check` | `en` at 2.503 us, `settle` falls at 22.503 us, `ready` at 42.503 us after `enable`, `ready` falls 2.95 ns after `enable` at every corner |
 
 ## CPU time
@@ -102,11 +103,111 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 | `supply` (240 us) | 6.7 s |
 | `burst` (271 us) | 7.9 s |
 | `cmrr` (20 samples) | 20 s |
-| `offset` (20 samples) | 15 s |
+| `offset` (20 samples of the 206 us wake-up) | 112 s |
 | `driver_loop` | 2.0 s |
 | `driver_step` | 3.1 s |
 | `driver_latch` | 2.1 s, 9.8 s for 10 samples |
 | `preamp_loop` | 1.8 s |
 | `driver_range` (its rows are judged at ss_cold only) | 10.7 s |
+| `supply_rejection` | 2.2 s |
+| `supply_step` (131 us) | 4.8 s |
+| `bias_op` (crossings only) | 1.7 s |
 
 A whole `signoff run signoff/mamey_lead.toml` with the planted fault took 17 s of wall time and 1 min 53 s of CPU time on 8 cores.
+
+With the mismatch rows of the driver and the wake-up, the offset after release and the supply benches, `signoff run -j 2 signoff/mamey_lead.toml` took 5 min 18 s of wall time and 9 min 46 s of CPU time on two cores.
+
+## Benches
+
+### Preamplifier loop bench at half bias
+`benches/preamp_loop.sp` fed the OTAs of both modes from one ideal 2 uA source. The two OTA bias diodes shared it, so each OTA ran at half its current, and the amplify-mode unity-gain frequency read 11.3 kHz at tt. Each mode now has a bias block of its own, fed from the bench reference current, with a driver follower at mid-rail on the block's driver output. The amplify-mode unity-gain frequency is 22.1 kHz at tt, and the worse phase margin moved as shown in the table below.
+
+### Transient operating point in the preamplifier loop bench
+With the two bias blocks and drivers in place, gmin and source stepping failed at tt, and ngspice fell back to a transient operating point that left the OTA inputs near 0.56 V. The margins read almost the same, so only the printed input voltages showed it. A `.nodeset` at mid-rail on the four OTA inputs lets the operating point converge, with the inputs at 0.899 V. `make crossings` marks every run whose log shows a transient operating point.
+
+### Driver and preamplifier benches on the bias block
+`driver_loop`, `driver_step`, `driver_latch` and `driver_range` took the driver's `ib` from an ideal 10 uA source, and `preamp_loop` took the OTA's from an ideal 2 uA source. They now take it from the bias block, fed from the bench reference current, and the block's other output is loaded by an OTA or a driver follower at mid-rail. The figures below are from the schematic, by `signoff sim` of each bench at each corner. The hysteresis is the worst of 10 mismatch samples, as the row takes it.
+
+| Figure | tt, ideal | tt, bias block | ss_cold, ideal | ss_cold, bias block | ff_hot, ideal | ff_hot, bias block |
+|---|---|---|---|---|---|---|
+| `driver_loop.phase_margin_deg` | 83.15 | 83.15 | 84.56 | 84.57 | 81.68 | 81.67 |
+| `driver_loop.ugb_mhz` | 3.378 | 3.371 | 3.656 | 3.590 | 3.000 | 3.032 |
+| `driver_step.settle_us` | 1.273 | 1.276 | 1.272 | 1.293 | 1.232 | 1.221 |
+| `driver_latch.hysteresis_mv` | 0.029 | 0.031 | 0.026 | 0.029 | 0.031 | 0.033 |
+| `driver_range.range_low_v` | 0.420 | 0.420 | 0.476 | 0.472 | 0.376 | 0.376 |
+| `driver_range.range_high_v` | 1.372 | 1.372 | 1.164 | 1.148 | over 1.5 | over 1.5 |
+| `preamp_loop.phase_margin_deg` | 85.57 | 87.90 | 79.21 | 76.14 | 82.98 | 84.93 |
+
+The preamplifier figures in the ideal columns carry the half bias described above.
+
+### Offset after release
+The `offset` bench held the fast-settle reset, but a burst reads the output after release, which adds 100 times the OTA input difference left at release. The bench now runs the wake-up transient with the sequencer acting, with the electrode offset moving from -0.3 V to 0.3 V while the channel is off, and reads out minus `vmid` 200 us after `enable`. The table gives 20 mismatch samples from `signoff sim signoff/mamey_lead.toml offset`. The row is judged at tt alone.
+
+| Corner | Reset held | After release |
+|---|---|---|
+| tt, range of the samples | -2.63 mV to 3.64 mV | -2.73 mV to 3.62 mV |
+| tt, 3 sigma about the mean | 6.18 mV | 6.20 mV |
+| ss_cold, range of the samples | | -11.1 mV to 1.5 mV |
+| ss_cold, 3 sigma about the mean | | 13.1 mV |
+| ff_hot, range of the samples | | -2.50 mV to 3.62 mV |
+
+Each sample costs about 5.6 s of CPU time, so the row adds about 112 s to a whole run.
+
+### One analysis in a deck with the sequencer
+A deck that ran `ac` and then `tran` with the sequencer failed in the transient, because the Icarus simulation under d_cosim cannot be started a second time in one ngspice session ("This VVP simulation has already run and can not be reused"). The supply rejection is therefore measured in `supply_rejection` (`ac`, with `en` and `settle` from static levels, as in `gain`), and the supply step in `supply_step` (a transient with the sequencer acting).
+
+### Supply rejection and supply step
+`supply_rejection` puts 1 V of ac on `vdd` and prints the rejection of `out` and of out minus `vmid`, referred to the output. `supply_step` steps `vdd` by 50 mV at 100 us, 52.5 us after `ready` rises, and prints the change of out minus `vmid` 10 us and 30 us after the step. The step is down where `vdd` is above 1.8 V (ff_hot) and up elsewhere, so the supply stays within its range. These are datasheet figures with no limit. The table is from `signoff run -j 2 signoff/mamey_lead.toml` on the schematic.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rejection of `out` at 50 Hz (dB) | 5.80 | 5.69 | 5.85 |
+| Rejection of `out` at 1 kHz (dB) | 5.82 | 5.70 | 5.86 |
+| Rejection of out minus `vmid` at 50 Hz (dB) | 52.6 | 52.7 | 54.6 |
+| Rejection of out minus `vmid` at 1 kHz (dB) | 31.7 | 29.6 | 32.6 |
+| Error 10 us after a 50 mV step (mV) | 7.63 | 9.34 | 6.87 |
+| Error 30 us after a 50 mV step (mV) | 0.52 | 0.91 | 0.35 |
+
+`out` follows half of the supply through `vmid`, so its own rejection is close to 6 dB.
+
+## Crossings
+
+Before the corners count as closed, the shortest bench of each block is run once at the crossings that the specification's ranges allow. Run `make crossings` to repeat it. It writes a copy of the configuration with the crossings added as corners to `build/crossings/`, runs each bench there with `signoff sim`, two at a time and without mismatch, and prints the table below, which it also writes to `build/crossings/table.md`. A figure outside the specification's limit is marked MISS, and a run that fails, prints no figure or falls back to a transient operating point is listed as failed. The target exits with an error while any miss or failure remains.
+
+The sf crossing at -20 C takes high res and cap, and the fs crossing at 85 C low ones, as the slow and fast corners do. `bias_op` is a bench of the crossings alone, which prints the bias sink currents into an OTA and a driver follower and the offset of `vmid` from half the supply.
+
+| Crossing | Process | vdd (V) | Temperature (C) | res and cap |
+|---|---|---|---|---|
+| ff_hot_1v62 | ff | 1.62 | 85 | low |
+| ss_cold_1v98 | ss | 1.98 | -20 | high |
+| ss_cold_rc_low | ss | 1.62 | -20 | low |
+| ff_hot_rc_high | ff | 1.98 | 85 | high |
+| sf_cold_1v62 | sf | 1.62 | -20 | high |
+| fs_hot_1v62 | fs | 1.62 | 85 | low |
+
+The figures below are from the schematic, by `make crossings`.
+
+| Figure | Specification's limit | ff_hot_1v62 | ss_cold_1v98 | ss_cold_rc_low | ff_hot_rc_high | sf_cold_1v62 | fs_hot_1v62 |
+|---|---|---|---|---|---|---|---|
+| `bias_op.ib_ota_ua` | none | 2.039 | 2.042 | 2.013 | 2.061 | 2.013 | 2.038 |
+| `bias_op.ib_drv_ua` | none | 9.967 | 10.01 | 9.833 | 10.1 | 9.834 | 9.961 |
+| `bias_op.vmid_offset_mv` | none | -0.03848 | -0.9939 | -4.533 | 1.002 | -4.774 | 2.083 |
+| `gain.gain_db` | 39.4 to 40.6 | 39.85 | 39.98 | 39.97 | 39.96 | 39.97 | 39.73 |
+| `gain.gain_phase_deg` | none | 0.9571 | -0.04965 | -0.03752 | 0.7181 | -0.06253 | 1.037 |
+| `preamp_loop.phase_margin_deg` | at least 60 | 83.37 | 91.94 | 71.37 | 90.43 | 90 | 79.68 |
+| `preamp_loop.amplify_inp_v` | none | 0.6794 | 0.9915 | 0.8096 | 0.8617 | 0.8095 | 0.6871 |
+| `preamp_loop.amplify_inn_v` | none | 0.6795 | 0.9915 | 0.8096 | 0.8618 | 0.8095 | 0.6874 |
+| `driver_loop.phase_margin_deg` | at least 55 | 81.58 | 84.66 | 82.07 | 84.3 | 84.3 | 81.7 |
+| `driver_loop.ugb_mhz` | at least 2 (stretch) | 2.842 | 3.867 | 3.631 | 2.993 | 3.392 | 2.918 |
+| `driver_loop.doublet_ratio` | none | 1.124 | 0.8439 | 1.058 | 0.9006 | 0.9219 | 1.076 |
+| `wakeup.error_mv` at -0.3 V | at most 2 | 0.0044 | 0.0105 | 0.0043 | 0.0531 | 0.0221 | 0.003 |
+| `wakeup.ota_input_mv` at -0.3 V | none | -0.0909 | -0.0005 | 0.0033 | -0.1119 | 0.0056 | -0.2104 |
+| `wakeup.error_mv` at +0.3 V | at most 2 | 0.0044 | 0.0003 | 0.0028 | 0.0189 | 0.0154 | 0.0031 |
+| `wakeup.ota_input_mv` at +0.3 V | none | -0.0909 | -0.0015 | 0.0031 | -0.1144 | 0.0033 | -0.2104 |
+| `supply.powerdown_ua` | at most 0.5 | 0.05459 |  |  | 0.07458 |  |  |
+| `noise.vin_rms_uv` | at most 5 | 4.841 | 4.438 | 4.573 | 4.712 | 4.602 | 5.449 **MISS** |
+
+At ff_hot_1v62 and fs_hot_1v62 the wake-up reads nearly the same at both offsets. The run decks carry the two offsets, and the OTA input difference at release is the same in both, because the reset at 85 C leaves no trace of the offset.
+
+### Noise at fs, 85 C and 1.62 V
+The input noise misses the specification's 5 uVrms at fs, 85 C and 1.62 V with low passives (5.449 uVrms). These are also the conditions of an fs_hot corner (fs, 1.62 V, 85 C, low passives), so the `noise` row will fail there once such a corner is in the configuration. The miss follows the low supply. Three further `signoff sim` runs of `noise` on a copy of the crossings configuration gave 5.383 uVrms at fs, 85 C and 1.62 V with high passives, 4.879 uVrms at fs, 85 C and 1.98 V with low passives, and 4.775 uVrms at fs, 27 C and 1.8 V. The OTA inputs sit at 0.688 V there, 0.12 V under `vmid`. The circuit has not been changed for it, and the row stays missed at that crossing.
