@@ -115,7 +115,7 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 
 A whole `signoff run signoff/mamey_lead.toml` with the planted fault took 17 s of wall time and 1 min 53 s of CPU time on 8 cores.
 
-With the mismatch rows of the driver and the wake-up, the offset after release and the supply benches, `signoff run -j 2 signoff/mamey_lead.toml` took 5 min 18 s of wall time and 9 min 46 s of CPU time on two cores.
+With the mismatch rows of the driver and the wake-up, the offset after release and the supply benches, `signoff run -j 2 signoff/mamey_lead.toml` took 6 min 10 s of wall time and 11 min 32 s of CPU time on two cores (SIGNOFF OPEN, with only the pending rows open).
 
 ## Benches
 
