@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 BENCH ?= wakeup
 CORNER ?= tt
 
-.PHONY: main build netlists layout layout-png check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check
+.PHONY: main build netlists layout layout-png check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check crossings
 main: build
 	signoff sim $(CONFIG) wakeup --corner tt
 	signoff sim $(CONFIG) burst --corner tt
@@ -101,3 +101,7 @@ gmin-check: build
 	    signoff sim build/gmin/mamey_lead_gmin_$$value.toml $$bench --corner tt || true; \
 	  done; \
 	done
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: build
+	python3 tests/crossings.py
