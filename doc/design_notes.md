@@ -251,29 +251,27 @@ The sf crossing at -20 C takes high res and cap, and the fs crossing at 85 C low
 | sf_cold_1v62 | sf | 1.62 | -20 | high |
 | fs_hot_1v62 | fs | 1.62 | 85 | low |
 
-The figures below are from the schematic, by `make crossings`.
+The figures below are from the schematic with the driver's extracted layout, by `make crossings` after the input noise was closed with the junctions counted. An earlier run on the first cut, before that change, missed the noise at fs_hot_1v62 (5.449 uVrms, plain .noise), which led to the fs_hot corner of the configuration.
 
 | Figure | Specification's limit | ff_hot_1v62 | ss_cold_1v98 | ss_cold_rc_low | ff_hot_rc_high | sf_cold_1v62 | fs_hot_1v62 |
 |---|---|---|---|---|---|---|---|
 | `bias_op.ib_ota_ua` | none | 2.039 | 2.042 | 2.013 | 2.061 | 2.013 | 2.038 |
-| `bias_op.ib_drv_ua` | none | 9.967 | 10.01 | 9.833 | 10.1 | 9.834 | 9.961 |
-| `bias_op.vmid_offset_mv` | none | -0.03848 | -0.9939 | -4.533 | 1.002 | -4.774 | 2.083 |
-| `gain.gain_db` | 39.4 to 40.6 | 39.85 | 39.98 | 39.97 | 39.96 | 39.97 | 39.73 |
-| `gain.gain_phase_deg` | none | 0.9571 | -0.04965 | -0.03752 | 0.7181 | -0.06253 | 1.037 |
-| `preamp_loop.phase_margin_deg` | at least 60 | 83.37 | 91.94 | 71.37 | 90.43 | 90 | 79.68 |
-| `preamp_loop.amplify_inp_v` | none | 0.6794 | 0.9915 | 0.8096 | 0.8617 | 0.8095 | 0.6871 |
-| `preamp_loop.amplify_inn_v` | none | 0.6795 | 0.9915 | 0.8096 | 0.8618 | 0.8095 | 0.6874 |
-| `driver_loop.phase_margin_deg` | at least 55 | 81.58 | 84.66 | 82.07 | 84.3 | 84.3 | 81.7 |
-| `driver_loop.ugb_mhz` | at least 2 (stretch) | 2.842 | 3.867 | 3.631 | 2.993 | 3.392 | 2.918 |
-| `driver_loop.doublet_ratio` | none | 1.124 | 0.8439 | 1.058 | 0.9006 | 0.9219 | 1.076 |
-| `wakeup.error_mv` at -0.3 V | at most 2 | 0.0044 | 0.0105 | 0.0043 | 0.0531 | 0.0221 | 0.003 |
-| `wakeup.ota_input_mv` at -0.3 V | none | -0.0909 | -0.0005 | 0.0033 | -0.1119 | 0.0056 | -0.2104 |
-| `wakeup.error_mv` at +0.3 V | at most 2 | 0.0044 | 0.0003 | 0.0028 | 0.0189 | 0.0154 | 0.0031 |
-| `wakeup.ota_input_mv` at +0.3 V | none | -0.0909 | -0.0015 | 0.0031 | -0.1144 | 0.0033 | -0.2104 |
-| `supply.powerdown_ua` | at most 0.5 | 0.05459 |  |  | 0.07458 |  |  |
-| `noise.vin_rms_uv` | at most 5 | 4.841 | 4.438 | 4.573 | 4.712 | 4.602 | 5.449 **MISS** |
+| `bias_op.ib_drv_ua` | none | 9.975 | 10.02 | 9.844 | 10.1 | 9.845 | 9.969 |
+| `bias_op.vmid_offset_mv` | none | -0.5195 | -1.36 | -4.927 | 0.6744 | -4.598 | 0.7839 |
+| `gain.gain_db` | 39.4 to 40.6 | 39.89 | 39.94 | 39.92 | 39.93 | 39.94 | 39.89 |
+| `gain.gain_phase_deg` | none | 1.286 | 0.05784 | 0.08628 | 0.9626 | 0.05146 | 1.372 |
+| `preamp_loop.phase_margin_deg` | at least 60 | 108.4 | 100.6 | 104.3 | 113.6 | 114.3 | 109.3 |
+| `preamp_loop.amplify_inp_v` | none | 0.8099 | 0.9893 | 0.8094 | 0.9899 | 0.8093 | 0.8099 |
+| `preamp_loop.amplify_inn_v` | none | 0.81 | 0.9893 | 0.8094 | 0.99 | 0.8093 | 0.8102 |
+| `driver_loop.phase_margin_deg` | at least 55 | 79.07 | 81.18 | 79.03 | 81.25 | 81.81 | 78.79 |
+| `driver_loop.ugb_mhz` | at least 2 (stretch) | 3.001 | 3.856 | 3.61 | 3.165 | 3.51 | 2.961 |
+| `driver_loop.doublet_ratio` | none | 1.004 | 0.8099 | 1.006 | 0.8115 | 0.862 | 0.9876 |
+| `wakeup.error_mv` at -0.3 V | at most 2 | 0.0131 | 0.0245 | 0.0094 | 0.0226 | 5.815 **MISS** | 0.0149 |
+| `wakeup.ota_input_mv` at -0.3 V | none | -0.1695 | -0.0149 | 0.0059 | -0.197 | 4.368 | -0.3283 |
+| `wakeup.error_mv` at +0.3 V | at most 2 | 0.0132 | 0.0298 | 0.0108 | 0.0477 | 0.1638 | 0.015 |
+| `wakeup.ota_input_mv` at +0.3 V | none | -0.1703 | -0.0293 | -0.0047 | -0.2328 | -0.0801 | -0.3288 |
+| `supply.powerdown_ua` | at most 0.5 | 0.08305 |  |  | 0.1048 |  |  |
+| `noise.vin_rms_uv` | at most 5 | 4.139 | 3.606 | 3.691 | 4.063 | 3.734 | 4.248 |
 
-At ff_hot_1v62 and fs_hot_1v62 the wake-up reads nearly the same at both offsets. The run decks carry the two offsets, and the OTA input difference at release is the same in both, because the reset at 85 C leaves no trace of the offset.
-
-### Noise at fs, 85 C and 1.62 V
-The input noise misses the specification's 5 uVrms at fs, 85 C and 1.62 V with low passives (5.449 uVrms). These are also the conditions of an fs_hot corner (fs, 1.62 V, 85 C, low passives), so the `noise` row will fail there once such a corner is in the configuration. The miss follows the low supply. Three further `signoff sim` runs of `noise` on a copy of the crossings configuration gave 5.383 uVrms at fs, 85 C and 1.62 V with high passives, 4.879 uVrms at fs, 85 C and 1.98 V with low passives, and 4.775 uVrms at fs, 27 C and 1.8 V. The OTA inputs sit at 0.688 V there, 0.12 V under `vmid`. The circuit has not been changed for it, and the row stays missed at that crossing.
+### Wake-up at sf, -20 C and 1.62 V
+The wake-up misses the specification's 2 mV at sf, -20 C and 1.62 V with -0.3 V of electrode offset (5.815 mV), with the OTA input difference at release at 4.4 mV. The offset step kicks the non-inverting input to 0.15 V while the channel is off. The fast-settle switch is one lvt pfet, whose drive at that input is the mid-rail voltage less its threshold, and a slow pfet at -20 C leaves it about 2 uA for 50 pF of C1. The OTA follows the low input in its follower mode and pulls `vpre` to 0.02 V, where the inverting side's switch barely conducts either, so both inputs are still 8 mV from `vmid` 5 us before release (a copy of `wakeup` that writes its waveforms, run with `signoff sim` at that crossing). The transmission gate of the first cut passed here but missed the noise. A wider switch raises fL over 0.5 Hz at fs_hot through its junction area, and a longer settle interval would push `ready` past 50 us, so the case is listed in `signoff/pending` and not mended in this cut.
