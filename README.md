@@ -13,47 +13,56 @@ mamey-lead is a duty-cycled biopotential channel for a SKY130 microcontroller. I
  clk, rst_n, enable ──► sequencer ──► en, settle to the blocks, ready to the MCU
 ```
 
-The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation after Chan and Chen (Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003, Sections IV and V). A wide-band voltage amplifier with cascodes and cross-coupled negative-impedance loads drives a feedforward transconductor, which places a left-half-plane zero on the output pole of the 200 pF load, so a Miller capacitor of 4 pF is enough. The preamplifier is a capacitive-feedback amplifier after Harrison and Charles (A Low-Power Low-Noise CMOS Amplifier for Neural Recording Applications, IEEE Journal of Solid-State Circuits, 2003).
+The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation after Chan and Chen (Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003, Sections IV and V). A wide-band voltage amplifier with cascodes and cross-coupled negative-impedance loads drives a feedforward transconductor, which places a left-half-plane zero on the output pole of the 200 pF load, so a Miller capacitor of 4 pF is enough. The driver is drawn in Magic and occupies 8588 um2 (`doc/driver_layout.png`). The preamplifier is a capacitive-feedback amplifier after Harrison and Charles (A Low-Power Low-Noise CMOS Amplifier for Neural Recording Applications, IEEE Journal of Solid-State Circuits, 2003). Its C1 of about 50 pF (300 MIM units) and one lvt pfet fast-settle switch on each OTA input keep the shot and thermal noise of the input junctions at 85 C inside the noise budget.
 
 ## Results
 
-Every figure below is from the schematic (the leaf cells netlisted from xschem, with junction areas and estimated wire loads, and the SPICE levels above them), simulated in ngspice by `signoff run signoff/mamey_lead.toml` in this cut. None comes from an extracted layout or from the model, neither of which exists yet. A limit marked stretch gates nothing. Rows marked own come from the design review and are the project's additions to the specification's.
+The figures below come from `signoff run signoff/mamey_lead.toml` in this cut. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. No figure comes from the model, which does not exist yet. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Midband gain at 20 Hz (`gain.gain_db`) | 39.4 to 40.6 dB | 39.968 | 39.972 | 39.958 |
-| Input noise, 0.5 Hz to 150 Hz (`noise.vin_rms_uv`) | 5 uVrms at most | 4.65 | 4.53 | 4.77 |
-| Wake-up error, worse of 50 us and `ready`, both offsets (`wakeup.error_mv`) | 2 mV at most | 0.006 | 0.354 | 0.005 |
-| Active supply current (`supply.active_ua`) | 300 uA at most, tt | 138.4 | | |
-| Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.075 |
-| Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.952 | 39.946 | 39.945 |
-| Bus error after power-down (`burst.release_mv`) | 1 mV at most | 0.0007 | 0.0003 | 0.0018 |
-| Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 83.1 | 84.6 | 81.7 |
-| Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.27 | 1.27 | 1.23 |
-| Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.38 | 3.66 | 3.00 |
-| Preamplifier loop phase margin (`preamp_loop.phase_margin_deg`) | 60 deg at least | 85.6 | 79.2 | 83.0 |
-| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.029 | 0.026 | 0.031 |
-| CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 86.9 | | |
-| Output offset, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.2 | | |
-| `ready` after `enable` falls in a short disable (`sequencer_cosim.ready_fall_ns`) | 100 ns at most, own row | 2.95 | 2.95 | 2.95 |
-| Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own rows | | 0.476 to 1.164 | |
+| Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Midband gain at 20 Hz (`gain.gain_db`) | 39.4 to 40.6 dB | 39.927 | 39.934 | 39.919 | 39.891 |
+| Input noise, 0.5 Hz to 150 Hz, junctions counted (`noise.vin_rms_uv`) | 5 uVrms at most | 3.82 | 3.68 | 4.14 | 4.25 |
+| Wake-up error, worse of 50 us and `ready`, both offsets (`wakeup.error_mv`) | 2 mV at most | 0.020 | 0.170 | 0.014 | 0.015 |
+| Wake-up error, 10 mismatch samples (`wakeup.error_mv`) | 2 mV at most, own | | 0.041 to 0.277 | 0.010 to 0.020 | |
+| Active supply current (`supply.active_ua`) | 300 uA at most, tt | 177.7 | | | |
+| Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
+| Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.927 | 39.933 | 39.921 | 39.872 |
+| Bus error after power-down (`burst.release_mv`) | 1 mV at most | 0.0009 | 0.0004 | 0.0020 | 0.0004 |
+| Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 79.9 | 81.3 | 79.0 | 78.8 |
+| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 78.4 to 81.2 | 79.4 to 83.2 | 78.0 to 79.8 | 78.0 to 79.7 |
+| Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.32 | 1.34 | 1.27 | 1.39 |
+| Driver settling, 10 mismatch samples | 2 us at most, own | 1.12 to 1.83 | 1.03 to 1.89 | 1.13 to 1.67 | 1.19 to 1.78 |
+| Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.49 | 3.57 | 3.20 | 2.96 |
+| Preamplifier loop phase margin (`preamp_loop.phase_margin_deg`) | 60 deg at least | 107.0 | 110.5 | 107.5 | 109.3 |
+| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.041 to 0.047 | 0.037 to 0.044 | 0.045 to 0.050 | |
+| CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 89.4 to 118.0 | | | |
+| Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.2 | | | |
+| `ready` after `enable` falls in a short disable (`sequencer_cosim.ready_fall_ns`) | 100 ns at most, own | 2.95 | 2.95 | 2.95 | 2.95 |
+| Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.472 to 1.156 | | |
+| Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.7 and 39.7 dB | 54.4 and 34.3 dB | 58.6 and 40.5 dB | 43.8 and 38.4 dB |
+| Out minus vmid after a 50 mV supply step, 10 us and 30 us later (`supply_step`) | none, stretch | 1.04 and 0.10 mV | 2.18 and 0.08 mV | 0.83 and 0.08 mV | 0.79 and 0.26 mV |
 
-The noise figure comes from `.noise` in amplify mode with the fast-settle reset open. ngspice's devices are silent in transient, so the noise of the clocked wake-up is not simulated.
+`out` itself follows half of any supply change through `vmid`, so its own rejection is about 5.8 dB at every corner. The ADC sees the difference only where its reference tracks the supply.
 
-The model agreement, the logic bench and the sequencer's flow rows have no bench yet and stand in `signoff/pending`, which `make test` prints. The driver rows are judged on the schematic until the driver is drawn and extracted.
+The noise figure comes from `.noise` in amplify mode with the fast-settle reset open. BSIM4 in ngspice gives the junctions no noise, so the `noise` bench adds a noise-only current at each OTA input: 2qI for the junction current and 4kT times the conductance of the switch junction, both read from the operating point less the gmin that ngspice adds, and 4kT times the conductance of a pseudo-resistor replica biased at the same node voltages. ngspice's devices are silent in transient, so the noise of the clocked wake-up is not simulated.
+
+`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and a phase margin of 78.8 deg to 81.2 deg over the four corners with a bench reference in place of the bias block. It ends SIGNOFF PASS.
+
+The model agreement, the logic bench and the sequencer's flow rows have no bench yet and stand in `signoff/pending`, which `make test` prints. So does the one crossing that misses: the wake-up at sf, -20 C and 1.62 V with -0.3 V of offset reads 5.8 mV (`make crossings`).
 
 ## Commands
 
-You need a machine with ngspice, xschem, Icarus Verilog, Python 3, make and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off tool `signoff`.
+You need a machine with ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, Python 3, make and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off tool `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists and the sequencer, then runs the wake-up and burst benches at the typical corner and prints their figures |
-| `make test` | What CI runs: the build, the checks of the generated files, the sequencer testbench, the measure cases, and `signoff run signoff/mamey_lead.toml` |
+| `make` | Builds the netlists, the driver layout and the sequencer, then runs the wake-up and burst benches at the typical corner and prints their figures |
+| `make test` | What CI runs: the build, the check of the generated MIM arrays, the sequencer testbench, the measure cases, `signoff run signoff/mamey_lead.toml` and `signoff run signoff/driver.toml` |
 
 `signoff` is the project's sign-off tool, and the project needs it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and `make test` passes on it. SIGNOFF FAIL and SIGNOFF ERROR fail the build.
 
-Further targets are `make sim BENCH=wakeup CORNER=ss_cold` (one bench at one corner), `make driver-range` (the driver follower swept from 0.3 V to 1.5 V at ss_cold), `make sequencer-check` (the sequencer alone through d_cosim at every corner) and `make gmin-check` (gain and noise with gmin a decade above and below the configuration's). Their results are recorded in `doc/design_notes.md`.
+Further targets are `make sim BENCH=wakeup CORNER=ss_cold` (one bench at one corner), `make driver-range` (the driver follower swept from 0.3 V to 1.5 V at ss_cold), `make sequencer-check` (the sequencer alone through d_cosim at every corner), `make gmin-check` (gain and noise with gmin a decade above and below the configuration's), `make crossings` (the shortest bench of each block at six crossings of the supply, temperature and process ranges) and `make layout-png` (the picture of the driver layout, which needs `$PYTHON_EXE` with the klayout module). Their results are recorded in `doc/design_notes.md`.
 
 ## Ports
 
@@ -78,14 +87,16 @@ In the benches the sequencer runs in Icarus through ngspice's d_cosim (`spice/se
 
 | Block | Source | Content |
 |---|---|---|
-| `bias` | `xschem/bias.sch` | nfet diode for `iref`, 1:1 sink to the OTA and 5:1 sink to the driver, gate clamp in power-down |
-| `midrail` | `xschem/midrail.sch` | two equal res_high_po strings (48 kOhm Thevenin), pfet header, nfet footer, 5 pF MIM decoupling |
-| `ota` | `xschem/ota.sch`, typed out by `xschem/ota_sch.py` | cascoded current-mirror OTA, 80/3.2 pfet_01v8_lvt input pair, 20 uA |
-| `preamp` | `spice/preamp.spice`, with the MIM arrays typed out by `spice/preamp_caps.py` | C1 of 100 unit cells and C2 of one, ten-pair pseudo-resistors, transmission-gate fast-settle switches |
-| `driver` | `xschem/driver.sch`, typed out by `xschem/driver_sch.py` | two-stage driver with gain-enhanced feedforward path compensation, slew transistor, power-down clamps |
+| `bias` | `xschem/bias.sch`, `bias.sym` | nfet diode for `iref`, 1:1 sink to the OTA and 5:1 sink to the driver, gate clamp in power-down |
+| `midrail` | `xschem/midrail.sch`, `midrail.sym` | two equal res_high_po strings (12 kOhm Thevenin), pfet header, nfet footer, 5 pF MIM decoupling |
+| `ota` | `xschem/ota.sch`, `ota.sym` | cascoded current-mirror OTA, 80/3.2 pfet_01v8_lvt input pair, 16 uA tail |
+| `preamp` | `spice/preamp.spice`, with the MIM arrays typed out by `spice/preamp_caps.py` | C1 of 300 unit cells and C2 of three, ten-pair pseudo-resistors, one lvt pfet fast-settle switch per input with its well on its side node |
+| `driver` | `xschem/driver.sch`, `driver.sym`, `layout/driver.tcl` | two-stage driver with gain-enhanced feedforward path compensation, slew transistor, power-down clamps, drawn in Magic |
 | `channel` | `spice/channel.spice` | all blocks, the driver in unity gain |
 | `sequencer` | `rtl/sequencer.sv`, `spice/sequencer.spice` | wake-up sequence, run through d_cosim |
 
-`bias.sch`, `midrail.sch` and the SPICE files are hand-written. The OTA and driver schematics are generated from device tables in their scripts, and `make test` checks that they equal what the scripts write.
+The four leaf cells are drawn xschem schematics with a symbol each, and the SPICE files are hand-written. `spice/preamp_caps.py` types out the MIM arrays, and `make test` checks that `spice/preamp_caps.spice` equals what it writes.
 
-The benches are plain ngspice decks under `benches/`. Their measurements are in `benches/measure/`, and `tests/cases/` holds a known-answer case for each of them. The design review is in `doc/design_review.rst` and the failures met during design, with their causes and fixes, in `doc/design_notes.md`.
+The driver layout is built by `layout/driver.tcl` from the kit's Magic device generators (`make layout` writes `build/layout/driver.gds`). Its pairs are split into common-centroid units, its voltage amplifier loads are interdigitated, and every matched group has a dummy at each end. The channel configuration simulates the extracted driver in every bench that holds it.
+
+The benches are plain ngspice decks under `benches/`. Their measurements are in `benches/measure/`, and `tests/cases/` holds known-answer cases for them. The planted faults are patches under `tests/faults/`. The design review is in `doc/design_review.rst` and the failures met during design, with their causes and fixes, in `doc/design_notes.md`.
