@@ -5,8 +5,12 @@ The plan was read against the specification by reviewers who had no part in it.
 They worked concrete cases through it by hand (headroom, range, stability and
 start-up at the worst corner, the sequencer's edge cases, the CPU time of the
 longest run) and reported only faults that they could show. R1 to R8 came from
-the first reading and C1 to C4 from a second one. Each row names the test or
-run that covers it and its result in this cut, with the run that made it.
+the first reading and C1 to C4 from a second one. R9 to R15 came from a review
+of the first transistor cut, which simulated it at the corners, at the
+crossings of the specification's ranges and under mismatch. Each row names the
+test or run that covers it and its result in this cut, with the run that made
+it. Where a result says extracted, the driver was simulated from its extracted
+layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +28,7 @@ run that covers it and its result in this cut, with the run that made it.
      - high
      - The driver clamps the class-A, feedforward and slew gates to their off
        rails while ``en`` is low.
-     - ``burst.release_mv`` at every corner. Met: at most 0.0018 mV at ff_hot, with the bus at 0 V and at vdd (``signoff run``, schematic).
+     - ``burst.release_mv`` at every corner. Met: at most 0.0020 mV at ff_hot, with the bus at 0 V and at vdd (``signoff run``, extracted).
    * - R2
      - Wide or low-Vt devices on ``out`` leak tens to hundreds of nA into the
        shared bus at ff_hot.
@@ -32,7 +36,7 @@ run that covers it and its result in this cut, with the run that made it.
      - Regular-Vt devices with L of 0.5 um or more on ``out``, and a pin leakage
        budget of 50 nA for any bus level.
      - ``burst.release_mv`` and ``supply.powerdown_ua`` with the bus held at
-       0 V and at vdd. Met: ``powerdown_ua`` 0.075 uA at ff_hot, the worse of the two bus levels (``signoff run``, schematic).
+       0 V and at vdd. Met: ``powerdown_ua`` 0.105 uA at ff_hot, the worse of the two bus levels (``signoff run``, extracted).
    * - R3
      - ngspice's default gmin of 1 pS outweighs the pseudo-resistors, so the
        OTA inputs sit near a rail, fL comes from gmin and the noise reads low.
@@ -40,14 +44,16 @@ run that covers it and its result in this cut, with the run that made it.
      - The configuration lowers gmin, and ``gain`` prints the OTA input
        voltages.
      - ``gain`` and ``noise`` at two gmin values a decade apart (``make
-       gmin-check``). At tt, gmin of 1e-12 and 1e-13 give the same gain (39.968 dB) and noise (4.65 uV) with the inputs at ``vmid``, while fL moves from 0.048 Hz to 0.0055 Hz because gmin sets it there. At 1e-14 the operating point does not converge and ngspice falls back to a transient one, so the configuration uses 1e-13 (schematic, ``make gmin-check``).
+       gmin-check``). At tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV and 1e-13 gives 39.927 dB and 3.82 uV, with the inputs within 1 mV of ``vmid``. At 1e-14 the operating point does not converge and ngspice falls back to a transient one, which reads -46.9 dB, so the configuration keeps 1e-13 (``make gmin-check``, extracted). The ``noise`` bench subtracts gmin from every junction current and conductance that it reads.
    * - R4
      - Fast-settle switches at mid-rail barely conduct at ss_cold, so C1 does
        not charge during ``settle``.
      - high
      - Matched nfet_01v8_lvt switches sized for a time constant of at most
-       2.5 us at ss_cold.
-     - ``wakeup`` prints the OTA input difference at release. Run at every corner: the OTA input difference at release is at most 0.12 mV, and 0.024 mV at ss_cold (``signoff run``, schematic). The first switch failed this case, see the design notes.
+       2.5 us at ss_cold. Since R9, one pfet_01v8_lvt (6/1) per input with
+       its well on its side node, so it has no body effect, and a mid-rail of
+       12 kOhm for C1 of 50 pF.
+     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.33 mV, and the wake-up error at most 0.17 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch is too weak: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``), listed in ``signoff/pending``.
    * - R5
      - The driver's input range misses vmid plus or minus 0.2 V at ss_cold.
      - medium
@@ -55,27 +61,27 @@ run that covers it and its result in this cut, with the run that made it.
        stage and the feedforward amplifier.
      - ``make driver-range`` sweeps the follower from 0.3 V to 1.5 V at
        ss_cold, and the rows ``driver_range_low`` and ``driver_range_high``
-       hold it to 0.61 V and 1.01 V there. The follower stays within 2 mV of its mid-rail error from 0.476 V to 1.164 V at ss_cold, which covers 0.61 V to 1.01 V (``make driver-range``, schematic).
+       hold it to 0.61 V and 1.01 V there. The follower stays within 2 mV of its mid-rail error from 0.472 V to 1.156 V at ss_cold, which covers 0.61 V to 1.01 V (``signoff run``, extracted).
    * - R6
      - With the feedforward pole at 1.73 fu the phase margin has no room for
        the low cap corner, the doublet and the wiring.
      - medium
      - Feedforward pole at 3 fu or more, and 65 deg on the schematic.
      - ``driver_loop`` prints the feedforward pole and the doublet beside the
-       phase margin. Phase margin 81.7 deg to 84.6 deg, feedforward pole 21 MHz to 25 MHz (about 7 times the unity-gain frequency), doublet ratio 0.86 to 1.11 over the corners (schematic, ``signoff sim`` of ``driver_loop`` at each corner). The extracted driver is not drawn yet.
+       phase margin. On the extracted driver the phase margin is 78.8 deg to 81.3 deg and the feedforward pole 12.9 MHz to 16.4 MHz, 4.3 to 4.6 times the unity-gain frequency, over the four corners (``signoff run``, extracted, and the table in the design notes). The schematic gave 81.7 deg to 84.6 deg.
    * - R7
      - elp fed the side fed back to ``vpre``, so the channel inverted.
      - medium
      - elp drives the side referenced to ``vmid``, for a gain of +100.
      - ``gain`` prints the phase at 20 Hz and ``burst`` prints no gain for a
-       falling slope. Met: phase at 20 Hz within 1 deg of 0 at every corner, and a positive burst slope of 39.95 dB (``signoff run``, schematic). The measure cases include an inverting channel.
+       falling slope. Met: phase at 20 Hz within 1.4 deg of 0 at every corner, and a positive burst slope of 39.87 dB to 39.93 dB (``signoff run``, extracted). The measure cases include an inverting channel.
    * - R8
      - The midrail settling was planned without C1 of the non-inverting side,
        which loads ``vmid`` during ``settle``.
      - medium
      - Allow 12 us, and require ``vmid`` within 0.5 mV of its final value at
        release.
-     - ``wakeup`` prints ``vmid`` and its error at release. Met: ``vmid`` within 0.054 mV of its final value at release at every corner (``signoff run``, schematic).
+     - ``wakeup`` prints ``vmid`` and its error at release. ``vmid`` is within 0.34 mV of its final value at release at tt, ss_cold and fs_hot, and 0.59 mV at ff_hot, against the plan's 0.5 mV. The ff_hot figure is the same at both offsets, so it is not the offset kick, and its cause has not been found. The wake-up error that the rule protects is 0.014 mV there (``signoff run``, extracted).
    * - C1
      - ngspice starts the transient with the electrode offset already stored
        on C1, so the runs at -0.3 V and 0.3 V repeat the 0 V run and the reset
@@ -83,7 +89,7 @@ run that covers it and its result in this cut, with the run that made it.
      - high
      - ``wakeup`` and ``burst`` start at the opposite offset extreme and step
        to the tested one while the channel is off, 2 us before ``enable``.
-     - ``wakeup`` at both offsets. Held for the plan. With the step, the first transistor cut failed at ss_cold and +0.3 V (67 mV), which led to the transmission-gate switch and faster mid-rail. Now at most 0.354 mV (``signoff run``, schematic).
+     - ``wakeup`` at both offsets. Held for the plan. With the step, the first transistor cut failed at ss_cold and +0.3 V (67 mV), which led to the transmission-gate switch and faster mid-rail. Now at most 0.17 mV, and 0.28 mV over 10 mismatch samples at ss_cold (``signoff run``, extracted).
    * - C2
      - After a short disable, ``ready`` stays high and the driver stays on the
        bus for up to 3 us, because the low level of ``enable`` waits for the
@@ -100,11 +106,75 @@ run that covers it and its result in this cut, with the run that made it.
      - high
      - ``burst`` and ``supply`` hold the bus at 0 V and then at vdd through
        10 kOhm, and print the worse value.
-     - ``burst.release_mv`` and ``supply.powerdown_ua``. Held for the plan. Both benches now read both levels. ``release_mv`` is at most 0.0018 mV and ``powerdown_ua`` 0.075 uA (``signoff run``, schematic).
+     - ``burst.release_mv`` and ``supply.powerdown_ua``. Held for the plan. Both benches now read both levels. ``release_mv`` is at most 0.0020 mV and ``powerdown_ua`` 0.105 uA (``signoff run``, extracted).
    * - C4
      - ``ready`` rises about 8 us before the point at which settling is
        checked, so the first samples can be off by more than the limit.
      - medium
      - ``wakeup`` prints the larger of the errors at the rise of ``ready`` and
        at 50 us.
-     - ``wakeup.error_mv``. Held for the plan. The error at ``ready`` is the larger one at every corner, at most 0.354 mV at ss_cold (``signoff run``, schematic), so ``READY_CYCLES`` stays at 20.
+     - ``wakeup.error_mv``. Held for the plan. The error is at most 0.17 mV at ss_cold (``signoff run``, extracted), so ``READY_CYCLES`` stays at 20.
+   * - R9
+     - ngspice's .noise leaves the junction currents at the OTA inputs silent.
+       Counted, they moved the noise at ff_hot from 4.77 uV to about 9 uV.
+     - high
+     - The ``noise`` bench adds 2qI and 4kT g for the switch junctions and 4kT
+       g for a pseudo-resistor replica at each input. The transmission gate
+       became one lvt pfet with its well on its side node, C1 300 units and
+       C2 three, and the OTA runs at twice the current.
+     - ``noise`` at every corner, with known-answer cases for the junction
+       noise measure (a known current and a known conductance on 10 pF, each
+       input alone, and a missing input). Met: 3.68 uV to 4.25 uV over the four
+       corners (``signoff run``, extracted), and 3.61 uV to 4.25 uV at the six
+       crossings (``make crossings``).
+   * - R10
+     - Plain .noise read 5.41 uV at fs, 85 C, 1.62 V.
+     - high
+     - The OTA's mirror flicker was halved by its current, and fs_hot is a
+       corner of the configuration.
+     - Every row at fs_hot in every CI run. Met: noise 4.25 uV and gain
+       39.89 dB there (``signoff run``, extracted).
+   * - R11
+     - The leaf schematics had no wires, and the OTA and driver were typed
+       out by scripts.
+     - medium
+     - The four leaves are drawn as wired schematics with symbols, and the
+       scripts are gone.
+     - The netlists written from the drawings were compared with the former
+       ones as sorted element lines and were equal, and ``gain`` and
+       ``driver_loop`` at tt gave the same figures. The sizes were changed
+       afterwards for R9.
+   * - R12
+     - ``out`` follows the supply through ``vmid``, and out minus vmid
+       rejected the supply by 52 dB at 50 Hz and 30 dB at 1 kHz.
+     - medium
+     - Report the rejection and the supply-step recovery in the datasheet.
+     - ``supply_rejection`` and ``supply_step`` at every corner, rows without
+       a limit. Out minus vmid rejects 43.8 dB to 58.6 dB at 50 Hz and
+       34.3 dB to 40.5 dB at 1 kHz, and a 50 mV step leaves 0.79 mV to
+       2.18 mV after 10 us and at most 0.26 mV after 30 us (``signoff run``,
+       extracted). The datasheet is not written yet.
+   * - R13
+     - ``offset`` took the offset in the reset state.
+     - low
+     - Take it 200 us after ``enable`` of a wake-up, after release.
+     - ``offset`` with 20 samples at tt: 3 sigma of 6.2 mV (``signoff run``,
+       extracted).
+   * - R14
+     - The driver and preamplifier benches fed ``ib`` from ideal currents.
+     - low
+     - Feed every block bench through the bias block from the bench
+       reference current.
+     - ``driver_loop``, ``driver_step``, ``driver_latch``, ``driver_range``
+       and ``preamp_loop`` take their bias from the bias block, loaded by its
+       next stage. ``preamp_loop`` still takes ``vmid`` from a stand-in of
+       0.9 V through 50 kOhm. The driver's own configuration judges the driver
+       alone with a bench reference sink, because it holds only the drawn cell.
+   * - R15
+     - The driver's bandwidth had little room under mismatch.
+     - low
+     - Hold the spread on the extracted driver.
+     - Rows of 10 mismatch samples at every corner on the extracted driver:
+       phase margin 78.0 deg to 83.2 deg and settling 1.03 us to 1.89 us
+       (``signoff run``, extracted). The unity-gain bandwidth under mismatch
+       has no row.
