@@ -105,12 +105,14 @@ A low `enable` that waits for the two-flop synchronizer leaves `ready` high and 
 
 ## Runs outside CI
 
-| Run | Result (schematic) |
+These ran on the first cut, with the schematic of every block, except where a row says otherwise.
+
+| Run | Result |
 |---|---|
-| `make gmin-check` | see the gmin entry above |
+| `make gmin-check` | see the gmin entry above. Rerun after the input noise was closed, with the extracted driver: at tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV, 1e-13 gives 39.927 dB and 3.82 uV, and 1e-14 falls back to a transient operating point (-46.9 dB) |
 | `make sim BENCH=wakeup CORNER=ss_cold` | OTA input difference at release 0.007 mV (-0.3 V) and -0.024 mV (+0.3 V), `vmid` within 0.054 mV of its final value, `error_mv` 0.056 and 0.354 |
 | `make driver-range` | linear from 0.476 V to 1.164 V at ss_cold, against 0.61 V to 1.01 V needed |
-| `make crossings` | see the crossings section below, one miss (`noise` at fs, 85 C and 1.62 V) |
+| `make crossings` | on the first cut, one miss (`noise` at fs, 85 C and 1.62 V). Rerun after the input noise was closed, with the extracted driver: one miss (`wakeup` at sf, -20 C and 1.62 V), see the crossings section below |
 | `make sequencer-check` | `en` at 2.503 us, `settle` falls at 22.503 us, `ready` at 42.503 us after `enable`, `ready` falls 2.95 ns after `enable` at every corner |
 
 ## CPU time
@@ -135,7 +137,7 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 | `supply_step` (131 us) | 4.8 s |
 | `bias_op` (crossings only) | 1.7 s |
 
-A whole `signoff run signoff/mamey_lead.toml` with the planted fault took 17 s of wall time and 1 min 53 s of CPU time on 8 cores.
+The table above is from the first cut. C1 of 300 units and the extracted driver make each run of the channel slower: after those changes `make test` on a clean clone, with both configurations and their faults, took 3 min 23 s of wall time and 23 min of CPU time on 8 cores (`.ci/run` with an empty HOME).
 
 ## Schematics
 
