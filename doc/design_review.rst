@@ -44,7 +44,7 @@ layout and the other blocks from their schematics.
      - The configuration lowers gmin, and ``gain`` prints the OTA input
        voltages.
      - ``gain`` and ``noise`` at two gmin values a decade apart (``make
-       gmin-check``). At tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV and 1e-13 gives 39.927 dB and 3.82 uV, with the inputs within 1 mV of ``vmid``. At 1e-14 the operating point does not converge and ngspice falls back to a transient one, which reads -46.9 dB, so the configuration keeps 1e-13 (``make gmin-check``, extracted). The ``noise`` bench subtracts gmin from every junction current and conductance that it reads.
+       gmin-check``). At tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV and 1e-13 gives 39.927 dB and 3.82 uV, with the inputs within 1 mV of ``vmid``. At 1e-14 the operating point does not converge and ngspice falls back to a transient one, which reads -46.9 dB, so the configuration keeps 1e-13 (``make gmin-check``, schematic, before the driver was drawn). The ``noise`` bench subtracts gmin from every junction current and conductance that it reads.
    * - R4
      - Fast-settle switches at mid-rail barely conduct at ss_cold, so C1 does
        not charge during ``settle``.

@@ -109,7 +109,7 @@ These ran on the first cut, with the schematic of every block, except where a ro
 
 | Run | Result |
 |---|---|
-| `make gmin-check` | see the gmin entry above. Rerun after the input noise was closed, with the extracted driver: at tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV, 1e-13 gives 39.927 dB and 3.82 uV, and 1e-14 falls back to a transient operating point (-46.9 dB) |
+| `make gmin-check` | see the gmin entry above. Rerun after the input noise was closed, still with the driver's schematic: at tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV, 1e-13 gives 39.927 dB and 3.82 uV, and 1e-14 falls back to a transient operating point (-46.9 dB) |
 | `make sim BENCH=wakeup CORNER=ss_cold` | OTA input difference at release 0.007 mV (-0.3 V) and -0.024 mV (+0.3 V), `vmid` within 0.054 mV of its final value, `error_mv` 0.056 and 0.354 |
 | `make driver-range` | linear from 0.476 V to 1.164 V at ss_cold, against 0.61 V to 1.01 V needed |
 | `make crossings` | on the first cut, one miss (`noise` at fs, 85 C and 1.62 V). Rerun after the input noise was closed, with the extracted driver: one miss (`wakeup` at sf, -20 C and 1.62 V), see the crossings section below |
