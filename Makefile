@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 BENCH ?= wakeup
 CORNER ?= tt
 
-.PHONY: main build netlists layout layout-png check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check crossings
+.PHONY: main build netlists layout layout-png plots check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check crossings
 main: build
 	signoff sim $(CONFIG) wakeup --corner tt
 	signoff sim $(CONFIG) burst --corner tt
@@ -47,6 +47,15 @@ $(LAYOUT_GDS): layout/driver.tcl
 # Picture of the driver layout for the documents
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/driver_png.py $(LAYOUT_GDS) doc/driver_layout.png
+
+# Datasheet curves, with matplotlib in a virtual environment of their own
+PLOT_VENV := build/venv
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib==3.11.2
+
+plots: build $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python doc/plots.py
 
 # Stop before any simulation when a built file is missing
 check-built:

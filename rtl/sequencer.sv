@@ -2,9 +2,12 @@
 
 `timescale 1ns / 1ps
 
+// The fast-settle switch needs more than 20 us to recharge C1 after a full
+// offset swing on a slow pfet at -20 C and 1.62 V, so settle takes 30 cycles
+// and the wait 14, which puts ready 46.5 us after enable.
 module sequencer #(
-    parameter int RESET_CYCLES = 20,
-    parameter int READY_CYCLES = 20
+    parameter int RESET_CYCLES = 30,
+    parameter int READY_CYCLES = 14
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -20,8 +23,11 @@ module sequencer #(
   // A low enable clears everything at once, like rst_n. Only the rising
   // edge of enable goes through the synchronizer, so the channel lets go of
   // the bus without waiting for a clock.
+  // always_comb runs once at time zero after the flops wait on their clear,
+  // so a simulation that starts with enable low still clears them. A
+  // continuous assignment can settle first and leave them unknown.
   logic clear_n;
-  assign clear_n = rst_n & enable;
+  always_comb clear_n = rst_n & enable;
 
   // Synchronize the wake request
   logic request_meta, request;

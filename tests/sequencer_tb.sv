@@ -4,8 +4,8 @@
 
 module sequencer_tb;
 
-  localparam int RESET_CYCLES = 20;
-  localparam int READY_CYCLES = 20;
+  localparam int RESET_CYCLES = 30;
+  localparam int READY_CYCLES = 14;
   localparam int SHORT_RESET = 3;
   localparam int SHORT_READY = 5;
   localparam int SYNC_EDGES = 3;

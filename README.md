@@ -79,7 +79,7 @@ Further targets are `make sim BENCH=wakeup CORNER=ss_cold` (one bench at one cor
 
 ## Wake-up sequence
 
-The sequencer (`rtl/sequencer.sv`) holds `settle` high and `en` low while `enable` is low. The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and releases the bias of every block. `settle` stays high for `RESET_CYCLES` clocks, which charges C1 to the electrode offset, and `ready` rises `READY_CYCLES` clocks after `settle` falls. Both counts default to 20, so at 1 MHz `en` rises 2.5 us after `enable`, `settle` falls at 22.5 us and `ready` rises at 42.5 us. A low `enable` clears the synchronizer and the state machine at once, like `rst_n`, so `ready` falls and the driver lets go of the bus within a few nanoseconds.
+The sequencer (`rtl/sequencer.sv`) holds `settle` high and `en` low while `enable` is low. The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and releases the bias of every block. `settle` stays high for `RESET_CYCLES` clocks, which charges C1 to the electrode offset, and `ready` rises `READY_CYCLES` clocks after `settle` falls. The counts default to 30 and 14, so at 1 MHz `en` rises 2.5 us after `enable`, `settle` falls at 32.5 us and `ready` rises at 46.5 us. A low `enable` clears the synchronizer and the state machine at once, like `rst_n`, so `ready` falls and the driver lets go of the bus within a few nanoseconds.
 
 In the benches the sequencer runs in Icarus through ngspice's d_cosim (`spice/sequencer.spice`). Its outputs reach the blocks through bridges with 1.5 ns edges and 1 kOhm of source resistance.
 

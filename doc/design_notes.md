@@ -95,6 +95,9 @@ A low `enable` that waits for the two-flop synchronizer leaves `ready` high and 
 ### Icarus and unknown outputs
 `$isunknown` returned 1 for a concatenation of known bits in Icarus 13, so the testbench uses a reduction XOR compared with `1'bx`.
 
+### Unknown outputs when enable starts low
+The reset test in Icarus starts the sequencer from unknown state. With `enable` low from time zero, asserting `rst_n` left every output unknown until the first clock edge, because the flops clear on a falling edge of `rst_n & enable`, which was already low and never fell. A continuous assignment of that clear settled at time zero before the flops waited on it. The clear is now assigned in `always_comb`, which runs once at time zero after the flops have started, so they see its fall. The reset test then counts no unknown output, `tests/sequencer_tb.sv` still passes 32 of 32, and Yosys still maps every register to an asynchronous reset.
+
 ## Measurements
 
 ### A window past the end of the run reads zero
@@ -276,4 +279,16 @@ The figures below are from the schematic with the driver's extracted layout, by 
 | `noise.vin_rms_uv` | at most 5 | 4.139 | 3.606 | 3.691 | 4.063 | 3.734 | 4.248 |
 
 ### Wake-up at sf, -20 C and 1.62 V
-The wake-up misses the specification's 2 mV at sf, -20 C and 1.62 V with -0.3 V of electrode offset (5.815 mV), with the OTA input difference at release at 4.4 mV. The offset step kicks the non-inverting input to 0.15 V while the channel is off. The fast-settle switch is one lvt pfet, whose drive at that input is the mid-rail voltage less its threshold, and a slow pfet at -20 C leaves it about 2 uA for 50 pF of C1. The OTA follows the low input in its follower mode and pulls `vpre` to 0.02 V, where the inverting side's switch barely conducts either, so both inputs are still 8 mV from `vmid` 5 us before release (a copy of `wakeup` that writes its waveforms, run with `signoff sim` at that crossing). The transmission gate of the first cut passed here but missed the noise. A wider switch raises fL over 0.5 Hz at fs_hot through its junction area, and a longer settle interval would push `ready` past 50 us, so the case is listed in `signoff/pending` and not mended in this cut.
+The wake-up misses the specification's 2 mV at sf, -20 C and 1.62 V with -0.3 V of electrode offset (5.815 mV), with the OTA input difference at release at 4.4 mV. The offset step kicks the non-inverting input to 0.15 V while the channel is off. The fast-settle switch is one lvt pfet, whose drive at that input is the mid-rail voltage less its threshold, and a slow pfet at -20 C leaves it about 2 uA for 50 pF of C1. The OTA follows the low input in its follower mode and pulls `vpre` to 0.02 V, where the inverting side's switch barely conducts either, so both inputs are still 8 mV from `vmid` 5 us before release (a copy of `wakeup` that writes its waveforms, run with `signoff sim` at that crossing). The transmission gate of the first cut passed here but missed the noise. A wider switch raises fL over 0.5 Hz at fs_hot through its junction area, and a longer settle interval would push `ready` past 50 us, so the case was listed in `signoff/pending` in that cut.
+
+The settle interval was then lengthened at the expense of the wait, which leaves `ready` before 50 us. With `RESET_CYCLES` of 30 and `READY_CYCLES` of 14, `settle` falls 32.5 us and `ready` rises 46.5 us after `enable`. A copy of the sequencer built with 26 and 16 read 1.64 mV at this crossing, 28 and 14 read 1.21 mV, 30 and 12 read 0.74 mV, and 30 and 14 read 0.46 mV (`signoff sim` of `wakeup` on the crossings configuration, `--samples 0`, schematic with the extracted driver). With 30 and 14 the OTA input difference at release is 0.17 mV and `vmid` is 0.16 mV from its final value. The kick at release now has 14 us to decay instead of 20 us, so the error at `ready` grows at the other corners, to at most 0.20 mV at ss_cold and 0.13 mV at tt. Under 10 mismatch samples at this crossing, 30 and 12 read at most 1.44 mV (20 and 20 read up to 47 mV). The wake-up runs at all six crossings were repeated with 30 and 14:
+
+| Crossing | error_mv at -0.3 V | error_mv at +0.3 V |
+|---|---|---|
+| ff_hot_1v62 | 0.097 | 0.097 |
+| ss_cold_1v98 | 0.169 | 0.169 |
+| ss_cold_rc_low | 0.085 | 0.085 |
+| ff_hot_rc_high | 0.253 | 0.254 |
+| sf_cold_1v62 | 0.460 | 0.329 |
+| fs_hot_1v62 | 0.106 | 0.107 |
+
