@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 BENCH ?= wakeup
 CORNER ?= tt
 
-.PHONY: main build netlists layout layout-png check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check crossings
+.PHONY: main build netlists layout layout-png check-built sim test test-measures test-generated signoff driver-range sequencer-check gmin-check crossings flow test-flow-measures
 main: build
 	signoff sim $(CONFIG) wakeup --corner tt
 	signoff sim $(CONFIG) burst --corner tt
@@ -61,6 +61,9 @@ sim: build
 test-measures:
 	python3 tests/run_measure_cases.py
 
+test-flow-measures:
+	python3 tests/run_flow_cases.py
+
 # Typed-out files must equal what their scripts write now
 GENERATED := spice/preamp_caps.spice
 test-generated:
@@ -72,7 +75,7 @@ test-generated:
 	done
 
 # What CI runs
-test: build test-generated test-rtl test-measures signoff
+test: build test-generated test-rtl test-measures test-flow-measures signoff
 
 # Both configurations run whole, the channel's and the drawn driver's
 signoff: check-built
@@ -101,6 +104,10 @@ gmin-check: build
 	    signoff sim build/gmin/mamey_lead_gmin_$$value.toml $$bench --corner tt || true; \
 	  done; \
 	done
+
+# Sequencer through the stock flow on sky130hd, outputs in build/flow
+flow:
+	sh flow/run_flow.sh
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: build
