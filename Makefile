@@ -72,7 +72,7 @@ test-generated:
 	done
 
 # What CI runs
-test: build test-generated test-rtl test-measures signoff
+test: build test-generated test-rtl test-logic test-measures signoff
 
 # Both configurations run whole, the channel's and the drawn driver's
 signoff: check-built

@@ -25,3 +25,12 @@ $(SEQUENCER_TEST_VVP): $(SEQUENCER_SOURCES) $(SEQUENCER_TESTBENCH)
 
 test-rtl: $(SEQUENCER_TEST_VVP)
 	vvp -n $(SEQUENCER_TEST_VVP)
+
+# Sequencer bench around the channel model, and the reset test
+.PHONY: logic-bench test-logic
+logic-bench:
+	sh logic/logic_bench.sh
+
+# Known-answer cases of the logic bench's own checks
+test-logic:
+	sh tests/logic_cases.sh

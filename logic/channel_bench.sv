@@ -1,0 +1,485 @@
+// Sequencer and channel model bench
+
+`timescale 1ns / 1ps
+
+module channel_bench;
+
+  localparam int RESET_CYCLES = 20;
+  localparam int READY_CYCLES = 20;
+  localparam int SYNC_STAGES = 2;
+  localparam int EN_EDGE = SYNC_STAGES + 1;
+  localparam int SETTLE_EDGE = EN_EDGE + RESET_CYCLES;
+  localparam int READY_EDGE = SETTLE_EDGE + READY_CYCLES;
+  localparam time PERIOD = 1000;
+  localparam real WAKEUP_LIMIT_NS = 50000.0;
+  localparam real RELEASE_LIMIT_NS = 100.0;
+  localparam time REFERENCE_SETTLED = 150000;
+  localparam time WATCHDOG = 5000000;
+
+  // Bench sources
+  localparam real SUPPLY = 1.8;
+  localparam real REFERENCE_CURRENT = 2e-6;
+  localparam real BODY = 0.9;
+  localparam real ELECTRODE_OFFSET = 0.3;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic enable;
+  logic en, settle, ready;
+  logic reference_en = 1'b0;
+  logic reference_settle = 1'b1;
+  logic armed = 1'b0;
+
+  real vdd = SUPPLY;
+  real iref = REFERENCE_CURRENT;
+  real body = BODY;
+  real high_side = BODY + ELECTRODE_OFFSET;
+  real low_side = BODY - ELECTRODE_OFFSET;
+
+  real vmid_high, out_high, idd_high, vmid_low, out_low, idd_low;
+  real reference_vmid_high, reference_out_high, reference_idd_high;
+  real reference_vmid_low, reference_out_low, reference_idd_low;
+  logic driven_high, driven_low, reference_driven_high, reference_driven_low;
+
+  int checks = 0;
+  int failures = 0;
+  int high_checks, high_failures, low_checks, low_failures;
+
+  real enable_rise_at = -1.0;
+  real en_fall_at = -1.0;
+  real ready_fall_at = -1.0;
+  real ready_rise_at = -1.0;
+
+  sequencer #(
+      .RESET_CYCLES(RESET_CYCLES),
+      .READY_CYCLES(READY_CYCLES)
+  ) dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .enable(enable),
+      .en(en),
+      .settle(settle),
+      .ready(ready)
+  );
+
+  // Channels at both electrode-offset extremes
+  channel_model channel_high (
+      .elp(high_side),
+      .eln(body),
+      .vdd(vdd),
+      .iref(iref),
+      .en(en),
+      .settle(settle),
+      .vmid(vmid_high),
+      .out(out_high),
+      .out_driven(driven_high),
+      .idd(idd_high)
+  );
+
+  channel_model channel_low (
+      .elp(low_side),
+      .eln(body),
+      .vdd(vdd),
+      .iref(iref),
+      .en(en),
+      .settle(settle),
+      .vmid(vmid_low),
+      .out(out_low),
+      .out_driven(driven_low),
+      .idd(idd_low)
+  );
+
+  // References, woken at the start and never disabled
+  channel_model reference_high (
+      .elp(high_side),
+      .eln(body),
+      .vdd(vdd),
+      .iref(iref),
+      .en(reference_en),
+      .settle(reference_settle),
+      .vmid(reference_vmid_high),
+      .out(reference_out_high),
+      .out_driven(reference_driven_high),
+      .idd(reference_idd_high)
+  );
+
+  channel_model reference_low (
+      .elp(low_side),
+      .eln(body),
+      .vdd(vdd),
+      .iref(iref),
+      .en(reference_en),
+      .settle(reference_settle),
+      .vmid(reference_vmid_low),
+      .out(reference_out_low),
+      .out_driven(reference_driven_low),
+      .idd(reference_idd_low)
+  );
+
+  output_check #(
+      .NAME("offset +0.3 V")
+  ) check_high (
+      .active(armed),
+      .ready(ready),
+      .out_driven(driven_high),
+      .out(out_high),
+      .out_reference(reference_out_high),
+      .checks(high_checks),
+      .failures(high_failures)
+  );
+
+  output_check #(
+      .NAME("offset -0.3 V")
+  ) check_low (
+      .active(armed),
+      .ready(ready),
+      .out_driven(driven_low),
+      .out(out_low),
+      .out_reference(reference_out_low),
+      .checks(low_checks),
+      .failures(low_failures)
+  );
+
+  // Rising edges at 500 ns, 1500 ns and so on
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Wake the references
+  // en rises at 1 ns rather than at time 0, so that the model sees an edge.
+  initial begin
+    #1 reference_en = 1'b1;
+    #(RESET_CYCLES * PERIOD) reference_settle = 1'b0;
+  end
+
+  // Record the edges that the delays are taken from
+  always @(posedge enable) enable_rise_at = $realtime;
+  always @(negedge en) en_fall_at = $realtime;
+  always @(negedge ready) ready_fall_at = $realtime;
+  always @(posedge ready) ready_rise_at = $realtime;
+
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (ok) begin
+      $display("PASS %s (%s)", name, detail);
+    end else begin
+      failures++;
+      $display("FAIL %s (%s)", name, detail);
+    end
+  endtask
+
+  function automatic string outputs();
+    return $sformatf("en %b settle %b ready %b, out_driven %b and %b at %0.3f us", en, settle,
+                     ready, driven_high, driven_low, $realtime / 1000.0);
+  endfunction
+
+  function automatic bit powered_down();
+    return {en, settle, ready} === 3'b010;
+  endfunction
+
+  function automatic bit released();
+    return driven_high === 1'b0 && driven_low === 1'b0;
+  endfunction
+
+  // State expected after a given edge of a wake-up
+  function automatic logic [2:0] expected_state(input int edge_count);
+    if (edge_count < EN_EDGE) return 3'b010;
+    if (edge_count < SETTLE_EDGE) return 3'b110;
+    if (edge_count < READY_EDGE) return 3'b100;
+    return 3'b101;
+  endfunction
+
+  // Place stimulus a given time after a rising clock edge
+  task automatic after_edge(input time delay);
+    @(posedge clk);
+    #(delay);
+  endtask
+
+  // Follow a wake-up edge by edge from its request, which comes between edges
+  task automatic wake(input string name, input real requested_at);
+    int en_at, settle_at, ready_at, wrong_at;
+    logic [2:0] wrong_state;
+    bit settle_held;
+    real delay;
+    string order;
+
+    en_at = -1;
+    settle_at = -1;
+    ready_at = -1;
+    wrong_at = -1;
+    settle_held = 1'b0;
+    ready_rise_at = -1.0;
+    for (int edge_count = 1; edge_count <= READY_EDGE + 3; edge_count++) begin
+      @(posedge clk);
+      #1;
+      if (en_at < 0 && en === 1'b1) begin
+        en_at = edge_count;
+        settle_held = settle === 1'b1;
+      end
+      if (settle_at < 0 && settle === 1'b0) settle_at = edge_count;
+      if (ready_at < 0 && ready === 1'b1) ready_at = edge_count;
+      if (wrong_at < 0 && {en, settle, ready} !== expected_state(edge_count)) begin
+        wrong_at = edge_count;
+        wrong_state = {en, settle, ready};
+      end
+    end
+
+    check({name, ": en rises after the synchronizer"}, en_at == EN_EDGE,
+          $sformatf("edge %0d, expected %0d", en_at, EN_EDGE));
+    check({name, ": settle held while en rises"}, settle_held,
+          $sformatf("settle %b at edge %0d", settle_held, en_at));
+    check({name, ": settle held for RESET_CYCLES"}, en_at > 0 && settle_at - en_at == RESET_CYCLES,
+          $sformatf("edges %0d to %0d, expected %0d clocks", en_at, settle_at, RESET_CYCLES));
+    check({name, ": ready after READY_CYCLES more"},
+          settle_at > 0 && ready_at - settle_at == READY_CYCLES,
+          $sformatf("edges %0d to %0d, expected %0d clocks", settle_at, ready_at, READY_CYCLES));
+    check({name, ": ready on its edge"}, ready_at == READY_EDGE,
+          $sformatf("edge %0d, expected %0d", ready_at, READY_EDGE));
+    order = "every edge";
+    if (wrong_at >= 0)
+      order = $sformatf("edge %0d gave en settle ready %b, expected %b", wrong_at, wrong_state,
+                        expected_state(wrong_at));
+    check({name, ": states in order"}, wrong_at < 0, order);
+    delay = ready_rise_at - requested_at;
+    check({name, ": ready within 50 us"}, ready_rise_at >= requested_at && delay <= WAKEUP_LIMIT_NS,
+          $sformatf("%0.3f us after the request", delay / 1000.0));
+  endtask
+
+  // Drop enable and check that the outputs go to power-down at once
+  task automatic drop_enable(input string name, input bit was_enabled, input bit was_ready);
+    real dropped_at;
+    dropped_at = $realtime;
+    enable = 1'b0;
+    #1;
+    check({name, ": power-down at once"}, powered_down(), outputs());
+    #(RELEASE_LIMIT_NS - 1);
+    check({name, ": out_driven low"}, released(), outputs());
+    if (was_enabled)
+      check({name, ": en falls within 100 ns"},
+            en_fall_at >= dropped_at && en_fall_at - dropped_at <= RELEASE_LIMIT_NS,
+            $sformatf("%0.3f ns", en_fall_at - dropped_at));
+    if (was_ready)
+      check({name, ": ready falls within 100 ns"},
+            ready_fall_at >= dropped_at && ready_fall_at - dropped_at <= RELEASE_LIMIT_NS,
+            $sformatf("%0.3f ns", ready_fall_at - dropped_at));
+  endtask
+
+  // Hold power-down for a few edges
+  task automatic stay_down(input string name, input int edges);
+    bit ok;
+    ok = 1'b1;
+    repeat (edges) begin
+      @(posedge clk);
+      #1;
+      if (!powered_down() || !released()) ok = 1'b0;
+    end
+    check({name, ": power-down held"}, ok, outputs());
+  endtask
+
+  // Drop enable for less than a clock, then follow the restart
+  task automatic short_disable(input string name, input time width);
+    real dropped_at;
+    dropped_at = $realtime;
+    enable = 1'b0;
+    #1;
+    check({name, ": power-down at once"}, powered_down(), outputs());
+    #(width - 1);
+    check({name, ": en falls within 100 ns"},
+          en_fall_at >= dropped_at && en_fall_at - dropped_at <= RELEASE_LIMIT_NS,
+          $sformatf("%0.3f ns", en_fall_at - dropped_at));
+    check({name, ": ready falls within 100 ns"},
+          ready_fall_at >= dropped_at && ready_fall_at - dropped_at <= RELEASE_LIMIT_NS,
+          $sformatf("%0.3f ns", ready_fall_at - dropped_at));
+    if (width >= RELEASE_LIMIT_NS) check({name, ": out_driven low"}, released(), outputs());
+    enable = 1'b1;
+    wake({name, ": restart"}, $realtime);
+  endtask
+
+  // Go a given number of edges into a wake-up, to the middle of a state
+  task automatic go_into(input int edges);
+    after_edge(300);
+    enable = 1'b1;
+    repeat (edges) @(posedge clk);
+    #400;
+  endtask
+
+  // Assert rst_n with enable high, hold it, then follow the restart
+  task automatic reset_in(input string name, input bit was_enabled, input bit was_ready);
+    real asserted_at;
+    bit held;
+    asserted_at = $realtime;
+    rst_n = 1'b0;
+    #1;
+    check({name, ": power-down at once"}, powered_down(), outputs());
+    #(RELEASE_LIMIT_NS - 1);
+    check({name, ": out_driven low"}, released(), outputs());
+    if (was_enabled)
+      check({name, ": en falls within 100 ns"},
+            en_fall_at >= asserted_at && en_fall_at - asserted_at <= RELEASE_LIMIT_NS,
+            $sformatf("%0.3f ns", en_fall_at - asserted_at));
+    if (was_ready)
+      check({name, ": ready falls within 100 ns"},
+            ready_fall_at >= asserted_at && ready_fall_at - asserted_at <= RELEASE_LIMIT_NS,
+            $sformatf("%0.3f ns", ready_fall_at - asserted_at));
+    enable = 1'b1;
+    held = 1'b1;
+    repeat (3) begin
+      @(posedge clk);
+      #1;
+      if (!powered_down() || !released()) held = 1'b0;
+    end
+    check({name, ": power-down held with enable high"}, held, outputs());
+    after_edge(400);
+    rst_n = 1'b1;
+    wake({name, ": restart"}, $realtime);
+  endtask
+
+  // Hold ready while the output checkers watch
+  task automatic hold_ready(input string name, input time duration);
+    #(duration);
+    check({name, ": ready held"}, {en, settle, ready} === 3'b101, outputs());
+  endtask
+
+  // Print the figures and end
+  task automatic finish_run();
+    check_high.close();
+    check_low.close();
+    checks += high_checks + low_checks;
+    failures += high_failures + low_failures;
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  endtask
+
+  initial begin
+    #(WATCHDOG);
+    failures++;
+    $display("FAIL bench watchdog (still running at %0.3f us)", $realtime / 1000.0);
+    finish_run();
+  end
+
+  initial begin
+    $display("channel bench, RESET_CYCLES %0d, READY_CYCLES %0d, clock period %0d ns",
+             RESET_CYCLES, READY_CYCLES, PERIOD);
+
+    // Reset before the first edge
+    // enable starts unknown and falls with rst_n, because a clear that is
+    // already low at time 0 gives the registers no edge (the reset test
+    // covers that start).
+    #100;
+    rst_n = 1'b0;
+    enable = 1'b0;
+    armed = 1'b1;
+    #1;
+    check("reset: power-down", powered_down(), outputs());
+    after_edge(200);
+    rst_n = 1'b1;
+    stay_down("idle", 5);
+
+    // Wait for the references to settle
+    while ($time < REFERENCE_SETTLED) @(posedge clk);
+    check("references: driven", reference_driven_high === 1'b1 && reference_driven_low === 1'b1,
+          $sformatf("out_driven %b and %b", reference_driven_high, reference_driven_low));
+
+    // Wake up normally
+    after_edge(300);
+    enable = 1'b1;
+    wake("wake-up", $realtime);
+    hold_ready("wake-up", 20000);
+
+    // Short disables between edges, across an edge and as a glitch
+    after_edge(100);
+    short_disable("short disable between edges", 300);
+    hold_ready("short disable between edges", 5000);
+    after_edge(700);
+    short_disable("short disable across an edge", 600);
+    hold_ready("short disable across an edge", 5000);
+    after_edge(400);
+    short_disable("glitch of 20 ns", 20);
+    hold_ready("glitch of 20 ns", 5000);
+
+    // Drop enable in ready
+    after_edge(250);
+    drop_enable("drop in ready", 1'b1, 1'b1);
+    stay_down("drop in ready", 3);
+
+    // Drop enable in power-down while the synchronizer fills
+    for (int edges = 1; edges <= SYNC_STAGES; edges++) begin
+      go_into(edges);
+      drop_enable($sformatf("drop in power-down after %0d edges", edges), 1'b0, 1'b0);
+      stay_down($sformatf("drop in power-down after %0d edges", edges), 3);
+      after_edge(300);
+      enable = 1'b1;
+      wake($sformatf("drop in power-down after %0d edges: restart", edges), $realtime);
+      after_edge(250);
+      drop_enable($sformatf("drop in power-down after %0d edges: end", edges), 1'b1, 1'b1);
+    end
+
+    // Drop enable in settle
+    go_into(EN_EDGE + RESET_CYCLES / 2);
+    check("drop in settle: reached settle", {en, settle, ready} === 3'b110, outputs());
+    drop_enable("drop in settle", 1'b1, 1'b0);
+    stay_down("drop in settle", 3);
+    after_edge(300);
+    enable = 1'b1;
+    wake("drop in settle: restart", $realtime);
+
+    // Drop enable in wait
+    after_edge(250);
+    drop_enable("drop in settle: end", 1'b1, 1'b1);
+    go_into(SETTLE_EDGE + READY_CYCLES / 2);
+    check("drop in wait: reached wait", {en, settle, ready} === 3'b100, outputs());
+    drop_enable("drop in wait", 1'b1, 1'b0);
+    stay_down("drop in wait", 3);
+    after_edge(300);
+    enable = 1'b1;
+    wake("drop in wait: restart", $realtime);
+    hold_ready("drop in wait: restart", 5000);
+
+    // Reset in ready
+    after_edge(600);
+    reset_in("reset in ready", 1'b1, 1'b1);
+
+    // Reset in power-down, idle and while the synchronizer fills
+    after_edge(250);
+    drop_enable("reset in ready: end", 1'b1, 1'b1);
+    after_edge(500);
+    reset_in("reset in idle power-down", 1'b0, 1'b0);
+    for (int edges = 1; edges <= SYNC_STAGES; edges++) begin
+      after_edge(250);
+      drop_enable($sformatf("reset in power-down after %0d edges: start", edges), 1'b1, 1'b1);
+      go_into(edges);
+      reset_in($sformatf("reset in power-down after %0d edges", edges), 1'b0, 1'b0);
+    end
+
+    // Reset in settle
+    after_edge(250);
+    drop_enable("reset in settle: start", 1'b1, 1'b1);
+    go_into(EN_EDGE + RESET_CYCLES / 2);
+    check("reset in settle: reached settle", {en, settle, ready} === 3'b110, outputs());
+    reset_in("reset in settle", 1'b1, 1'b0);
+
+    // Reset in wait
+    after_edge(250);
+    drop_enable("reset in wait: start", 1'b1, 1'b1);
+    go_into(SETTLE_EDGE + READY_CYCLES / 2);
+    check("reset in wait: reached wait", {en, settle, ready} === 3'b100, outputs());
+    reset_in("reset in wait", 1'b1, 1'b0);
+    hold_ready("reset in wait: restart", 5000);
+
+    // Back-to-back bursts at every phase of the clock
+    for (int burst = 1; burst <= 5; burst++) begin
+      after_edge(50 + 200 * (burst - 1));
+      drop_enable($sformatf("burst %0d: end of the one before", burst), 1'b1, 1'b1);
+      #(1500 - RELEASE_LIMIT_NS);
+      enable = 1'b1;
+      wake($sformatf("burst %0d", burst), $realtime);
+      hold_ready($sformatf("burst %0d", burst), 10000);
+    end
+
+    // End powered down
+    after_edge(250);
+    drop_enable("end", 1'b1, 1'b1);
+    stay_down("end", 3);
+    finish_run();
+  end
+
+endmodule
