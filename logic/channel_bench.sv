@@ -4,8 +4,8 @@
 
 module channel_bench;
 
-  localparam int RESET_CYCLES = 20;
-  localparam int READY_CYCLES = 20;
+  localparam int RESET_CYCLES = 30;
+  localparam int READY_CYCLES = 14;
   localparam int SYNC_STAGES = 2;
   localparam int EN_EDGE = SYNC_STAGES + 1;
   localparam int SETTLE_EDGE = EN_EDGE + RESET_CYCLES;
