@@ -1,0 +1,161 @@
+"""Waveform measurements of the model bench"""
+import math
+import pathlib
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path, columns, minimum_rows=2):
+    # Read a table with a header line of names and one row of numbers a line
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < minimum_rows + 1:
+        raise MeasureError(f"{path}: fewer than {minimum_rows} rows")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    table = {name: [] for name in header}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(words)} fields, expected {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: not finite")
+        for name, value in zip(header, values):
+            table[name].append(value)
+    axis = table[header[0]]
+    if any(later < earlier for earlier, later in zip(axis, axis[1:])):
+        raise MeasureError(f"{path}: {header[0]} runs backwards")
+    return table
+
+
+def value_at(times, values, at):
+    # Interpolate linearly, never past the ends
+    if not times or at < times[0] or at > times[-1]:
+        raise MeasureError(f"time {at:g} is outside the run")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (at - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossing(times, values, level, after, direction):
+    # First time after a given time at which the signal passes a level
+    # direction is +1 for rising, -1 for falling, 0 for either.
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1] - level, values[index] - level
+        rising = before < 0 <= now
+        falling = before > 0 >= now
+        if (direction >= 0 and rising) or (direction <= 0 and falling):
+            if now == before:
+                return times[index]
+            share = -before / (now - before)
+            start = max(times[index - 1], after)
+            return start + share * (times[index] - start)
+    raise MeasureError(f"no {'rising' if direction > 0 else 'falling' if direction < 0 else ''} crossing of {level:g} after {after:g}")
+
+
+def average(times, values, start, stop):
+    # Mean over a window by the trapezoid rule
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} is outside the run")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def time_constant(times, values, start, final):
+    # Time from start to 63.2% of the way from the start value to the final value
+    initial = value_at(times, values, start)
+    if initial == final:
+        raise MeasureError("no step to time")
+    level = final + (initial - final) * math.exp(-1.0)
+    direction = 1 if final > initial else -1
+    return crossing(times, values, level, start, direction) - start
+
+
+def decay_time_constant(times, values, start, stop, final):
+    # Time constant of an exponential approach to a known final value, from two points
+    first = value_at(times, values, start) - final
+    second = value_at(times, values, stop) - final
+    if first == 0 or second / first <= 0 or abs(second) >= abs(first):
+        raise MeasureError("no decay toward the final value between the two points")
+    return (stop - start) / math.log(first / second)
+
+
+def slew_rate(times, values, after, low, high):
+    # Slope between two levels, with the sign of the edge
+    # low and high are the levels in the order that the edge passes them.
+    direction = 1 if high > low else -1
+    first = crossing(times, values, low, after, direction)
+    second = crossing(times, values, high, first, direction)
+    if second <= first:
+        raise MeasureError("edge with no duration")
+    return (high - low) / (second - first)
+
+
+def peak_deviation(times, values, start, stop, reference):
+    # Signed largest departure from a reference within a window
+    best = 0.0
+    for time, value in zip(times, values):
+        if start <= time <= stop and abs(value - reference) > abs(best):
+            best = value - reference
+    return best
+
+
+def band_edge(times, values, level, direction):
+    # Frequency at which a falling or rising magnitude passes a level
+    return crossing(times, values, level, times[0], direction)
+
+
+def wakeup_time(times, values, enable_time, final_time, band):
+    # Time from enable until the output stays within the band of its final value
+    # Returns the time and the number of band-edge crossings after enable.
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    final = value_at(times, values, final_time)
+    inside_before = abs(value_at(times, values, enable_time) - final) < band
+    if inside_before:
+        raise MeasureError("output is inside the band at enable")
+    entered = None
+    crossings = 0
+    inside = inside_before
+    previous_time, previous_error = enable_time, value_at(times, values, enable_time) - final
+    for time, value in zip(times, values):
+        if time <= enable_time or time > final_time:
+            continue
+        error = value - final
+        now_inside = abs(error) < band
+        if now_inside != inside:
+            crossings += 1
+            if now_inside:
+                # Interpolate the entry on the edge that was crossed
+                edge = band if previous_error > 0 else -band
+                share = (edge - previous_error) / (error - previous_error) if error != previous_error else 1.0
+                entered = previous_time + share * (time - previous_time)
+            else:
+                entered = None
+            inside = now_inside
+        previous_time, previous_error = time, error
+    if entered is None:
+        raise MeasureError(f"output never stays within {band:g} of its final value")
+    return entered - enable_time, crossings

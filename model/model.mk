@@ -1,0 +1,18 @@
+# Channel real-number model
+
+MODEL_SOURCES := model/channel_model.sv
+MODEL_WAKEUP_VVP := build/model/wakeup_tb.vvp
+
+.PHONY: model test-model
+
+model: $(MODEL_WAKEUP_VVP)
+
+# Compile the model with its wake-up bench and the sequencer
+$(MODEL_WAKEUP_VVP): $(MODEL_SOURCES) model/wakeup_tb.sv $(SEQUENCER_SOURCES)
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s wakeup_tb -o $@ $(SEQUENCER_SOURCES) $(MODEL_SOURCES) model/wakeup_tb.sv
+
+# Measurement cases and the model's own checks
+test-model: $(MODEL_WAKEUP_VVP)
+	python3 tests/test_model_measure.py
+	python3 tests/test_channel_model.py

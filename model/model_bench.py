@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Model parameters from block benches, and the wake-up of model and transistors"""
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ENABLE_TIME = 5e-6
+FINAL_TIME = ENABLE_TIME + 200e-6
+OFFSETS = [("neg", -0.3), ("pos", 0.3)]
+
+# Wake-up band around the output 200 us after enable
+# It must exceed the largest overshoot after the output first enters it
+# (605 mV at ff_hot with +0.3 V) and stay under the lowest final output
+# (0.80 V at ss_cold), so the edge is crossed once.
+WAKEUP_BAND = 0.7
+
+# Order of the parameter file, as channel_model.sv lists them
+PARAMETERS = [
+    "gain_midband", "fl_hz", "fh_hz", "out_offset_v",
+    "vmid_ratio", "vmid_tau_s", "vmid_off_v", "vmid_off_tau_s",
+    "preamp_off_v", "preamp_slew_v_per_s", "settle_tau_s", "release_kick_v",
+    "driver_delay_s", "driver_slew_v_per_s", "driver_tau_s", "driver_low_v",
+    "idd_off_a", "idd_settle_a", "idd_amp_a", "out_leak_a",
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    # Read what signoff hands the bench
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    return work, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+
+
+def preamble(title):
+    return "\n".join([
+        f"* {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/preamp.spice",
+        f".include {ROOT}/spice/channel.spice",
+        f".include {ROOT}/benches/fixture.spice",
+        "",
+        "vdd vdd 0 {vdd}",
+        "xref iref reference",
+        "",
+    ])
+
+
+def run_spice(work, name, deck):
+    # Run one deck in the work folder and return its log
+    (work / f"{name}.sp").write_text(deck)
+    print(f"ngspice {name}", file=sys.stderr, flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
+                                text=True, timeout=900)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice {name} timed out") from None
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited with {result.returncode} (see {work / name}.log)")
+    for marker in ["Transient op failed", "transient operating point", "Error:", "doAnalyses"]:
+        if marker in log:
+            raise BenchError(f"ngspice {name}: '{marker}' in its log")
+    return log
+
+
+def write_data(file_name, vectors):
+    return "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {file_name} {' '.join(vectors)}",
+    ])
+
+
+def amplify_ac(work):
+    # Midband gain and band edges of the preamplifier, amplify mode
+    deck = preamble("channel gain for the model") + """
+xen en level value={vdd}
+xsettle settle level value=0
+vbody body 0 {vdd/2}
+vsigp bodyp body dc 0 ac 0.5
+vsign bodyn body dc 0 ac -0.5
+xelp elp bodyp electrode offset=0
+xeln eln bodyn electrode offset=0
+xchannel elp eln out iref en settle vdd 0 channel
+cbus out 0 200p
+
+.control
+op
+let vmid_op = v(xchannel.vmid)
+let vpre_op = v(xchannel.vpre)
+let out_op = v(out)
+""" + write_data("op.txt", ["vmid_op", "vpre_op", "out_op"]) + """
+ac dec 40 1e-4 1meg
+let gain = mag(v(xchannel.vpre))
+""" + write_data("ac.txt", ["gain"]) + """
+.endc
+.end
+"""
+    run_spice(work, "amplify_ac", deck)
+    op = measure.read_waveforms(work / "op.txt", ["vmid_op", "vpre_op", "out_op"], 1)
+    ac = measure.read_waveforms(work / "ac.txt", ["frequency", "gain"])
+    frequency, gain = ac["frequency"], ac["gain"]
+    midband = measure.value_at(frequency, gain, 20.0)
+    edge = midband / 2 ** 0.5
+    peak = max(range(len(gain)), key=lambda index: gain[index])
+    low_side = (frequency[:peak + 1], gain[:peak + 1])
+    high_side = (frequency[peak:], gain[peak:])
+    return {
+        "gain_midband": midband,
+        "fl_hz": measure.band_edge(*low_side, edge, 1),
+        "fh_hz": measure.band_edge(*high_side, edge, -1),
+        "out_offset_v": op["out_op"][0] - op["vpre_op"][0],
+    }
+
+
+def power_down(work):
+    # Levels, current and leakage in power-down, and the collapse of vmid
+    deck = preamble("channel power-down for the model") + """
+ven en_src 0 pwl(0 0 20u 0 20.005u {vdd} 60u {vdd} 60.005u 0)
+ren en_src en 1k
+xsettle settle level value={vdd}
+vbody body 0 {vdd/2}
+xelp elp body electrode offset=0
+xeln eln body electrode offset=0
+xchannel elp eln bus iref en settle vdd 0 channel
+cbus bus 0 200p
+vbus bus held dc 0
+vheld held 0 0
+
+.control
+save xchannel.vmid xchannel.vpre vdd#branch vbus#branch
+tran 20n 200u 0 100n
+let vmid = v(xchannel.vmid)
+let vpre = v(xchannel.vpre)
+let idd = -vdd#branch
+let leak = vbus#branch
+""" + write_data("power_down.txt", ["vmid", "vpre", "idd", "leak"]) + """
+.endc
+.end
+"""
+    run_spice(work, "power_down", deck)
+    wave = measure.read_waveforms(work / "power_down.txt", ["time", "vmid", "vpre", "idd", "leak"])
+    time = wave["time"]
+    vmid_off = measure.value_at(time, wave["vmid"], 19e-6)
+    return {
+        "vmid_off_v": vmid_off,
+        "preamp_off_v": measure.value_at(time, wave["vpre"], 19e-6),
+        "vmid_off_tau_s": measure.decay_time_constant(time, wave["vmid"], 100e-6, 199e-6, vmid_off),
+        "idd_off_a": measure.average(time, wave["idd"], 10e-6, 19e-6),
+        "out_leak_a": measure.average(time, wave["leak"], 180e-6, 199e-6),
+    }
+
+
+def settle_and_release(work, vdd):
+    # Start-up, fast-settle and release of the channel, en and settle from bench levels
+    deck = preamble("channel start-up and release for the model") + """
+ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
+ren en_src en 1k
+vsettle settle_src 0 pwl(0 {vdd} 45u {vdd} 45.005u 0)
+rsettle settle_src settle 1k
+
+* small step at 15 us for the driver, large step at 25 us for the switches
+vbody body 0 {vdd/2}
+vsteps bodyp body pwl(0 0.3 15u 0.3 15.01u 0.31 25u 0.31 26u -0.29)
+xelp elp bodyp electrode offset=0
+xeln eln body electrode offset=0
+xchannel elp eln out iref en settle vdd 0 channel
+cbus out 0 200p
+vother_ctrl ctrl 0 pwl(0 1 5u 1 5.01u 0)
+xother out 0 ctrl other_driver
+
+.control
+save out xchannel.vmid xchannel.vpre xchannel.xpreamp.inp vdd#branch
+tran 10n 100u 0 20n
+let vmid = v(xchannel.vmid)
+let vpre = v(xchannel.vpre)
+let inp = v(xchannel.xpreamp.inp)
+let idd = -vdd#branch
+""" + write_data("settle.txt", ["out", "vmid", "vpre", "inp", "idd"]) + """
+.endc
+.end
+"""
+    run_spice(work, "settle", deck)
+    wave = measure.read_waveforms(work / "settle.txt", ["time", "out", "vmid", "vpre", "inp", "idd"])
+    time, out, vmid, vpre, inp = wave["time"], wave["out"], wave["vmid"], wave["vpre"], wave["inp"]
+    start = ENABLE_TIME + 5e-9
+    vmid_final = measure.value_at(time, vmid, 99e-6)
+    vmid_settled = measure.value_at(time, vmid, 14.9e-6)
+
+    # Driver start and slew from the bus at 0 V
+    low, high = 0.2 * vmid_settled, 0.6 * vmid_settled
+    driver_slew = measure.slew_rate(time, out, start, low, high)
+    driver_delay = measure.crossing(time, out, low, start, 1) - start - low / driver_slew
+
+    # Driver small-signal time constant from the 10 mV step in settle mode
+    lag = [v - o for v, o in zip(vpre, out)]
+    lag_start = measure.value_at(time, lag, 14.99e-6)
+    lag_peak = measure.peak_deviation(time, lag, 15e-6, 15.5e-6, lag_start)
+    peak_time = next(t for t, value in zip(time, lag) if t >= 15e-6 and value - lag_start == lag_peak)
+    driver_tau = measure.crossing(time, [value - lag_start for value in lag],
+                                  lag_peak * 0.3679, peak_time, -1 if lag_peak > 0 else 1) - peak_time
+
+    # Preamplifier follower slew on the large step
+    before = measure.value_at(time, vpre, 24.99e-6)
+    lowest = min(value for t, value in zip(time, vpre) if 25e-6 <= t <= 28e-6)
+    drop = before - lowest
+    preamp_slew = -measure.slew_rate(time, vpre, 25e-6, before - 0.25 * drop, before - 0.75 * drop)
+
+    # Input node recovery through the switch
+    deviation = [value - mid for value, mid in zip(inp, vmid)]
+    kicked = measure.peak_deviation(time, deviation, 25e-6, 28e-6, 0.0)
+    kicked_time = next(t for t, value in zip(time, deviation) if t >= 25e-6 and value == kicked)
+    settle_tau = measure.time_constant(time, deviation, kicked_time, 0.0)
+
+    # Kick at release
+    resting = measure.average(time, vpre, 44.5e-6, 45e-6)
+    kick = measure.peak_deviation(time, vpre, 45e-6, 46e-6, resting)
+
+    return {
+        "vmid_ratio": vmid_final / vdd,
+        "vmid_tau_s": measure.time_constant(time, vmid, start, vmid_settled),
+        "preamp_slew_v_per_s": preamp_slew,
+        "settle_tau_s": settle_tau,
+        "release_kick_v": kick,
+        "driver_delay_s": max(driver_delay, 0.0),
+        "driver_slew_v_per_s": driver_slew,
+        "driver_tau_s": driver_tau,
+        "idd_settle_a": measure.average(time, wave["idd"], 20e-6, 24.9e-6),
+        "idd_amp_a": measure.average(time, wave["idd"], 90e-6, 99e-6),
+    }
+
+
+def driver_range(work, vdd):
+    # Lowest input that the driver follower tracks, fed from the bias block
+    deck = preamble("driver follower low end for the model") + """
+xen en level value={vdd}
+xbias iref en ib_ota ib vdd 0 bias
+xota half ota_out ota_out ib_ota en vdd 0 ota
+cota ota_out 0 2p
+vhalf half 0 {vdd/2}
+vin inr 0 {vdd/2}
+rin inr in 1k
+xdriver in out out ib en vdd 0 driver
+cload out 0 200p
+
+.control
+dc vin 0 0.9 20m
+let follow = v(out)
+let input = v(in)
+""" + write_data("range.txt", ["input", "follow"]) + """
+.endc
+.end
+"""
+    run_spice(work, "driver_range", deck)
+    wave = measure.read_waveforms(work / "range.txt", ["v-sweep", "input", "follow"])
+    # The follower counts as on once it gives half its input
+    half = [follow - 0.5 * value for follow, value in zip(wave["follow"], wave["input"])]
+    return {"driver_low_v": measure.crossing(wave["input"], half, 0.0, wave["input"][0] + 1e-3, 1)}
+
+
+def write_parameters(work, corner, values):
+    path = work / "model_params.txt"
+    lines = [f"# Generated by model/model_bench.py at corner {corner}"]
+    lines += [f"{name} {values[name]:.6e}" for name in PARAMETERS]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sequencer_deck():
+    # The sequencer wrapper, with the compiled logic named by a lower-case relative path
+    text = (ROOT / "spice" / "sequencer.spice").read_text()
+    target = "$ROOT/build/rtl/sequencer.vvp"
+    if target not in text:
+        raise BenchError(f"spice/sequencer.spice no longer names {target}")
+    return text.replace(target, "sequencer.vvp")
+
+
+def spice_wakeup(work, label, offset):
+    # Transistor wake-up with the sequencer through d_cosim, as in benches/wakeup.sp
+    deck = preamble(f"channel wake-up at {offset} V for the model comparison") + f"""
+.include sequencer.spice
+.param electrode_offset={offset}
+xclk clk bench_clock
+xrst rst_n bench_reset
+venable enable_src 0 pwl(0 0 5u 0 5.005u {{vdd}})
+renable enable_src enable 1k
+xseq clk rst_n enable en settle ready vdd 0 sequencer
+
+* offset moves from the opposite extreme to the tested one while the channel is off
+vbody body 0 {{vdd/2}}
+voffset bodyp body pwl(0 {{-electrode_offset}} 2u {{-electrode_offset}} 3u {{electrode_offset}})
+xelp elp bodyp electrode offset=0
+xeln eln body electrode offset=0
+xchannel elp eln out iref en settle vdd 0 channel
+cbus out 0 200p
+
+* other driver holds the bus at 0 V until enable
+vother_ctrl ctrl 0 pwl(0 1 5u 1 5.01u 0)
+xother out 0 ctrl other_driver
+
+.control
+save out
+tran 20n 206u 0 50n
+""" + write_data(f"spice_{label}.txt", ["v(out)"]) + """
+.endc
+.end
+"""
+    run_spice(work, f"spice_wakeup_{label}", deck)
+    wave = measure.read_waveforms(work / f"spice_{label}.txt", ["time", "v(out)"])
+    return wave["time"], wave["v(out)"]
+
+
+def compile_model(work):
+    # Build the model wake-up bench and the sequencer from source in the run folder
+    sources = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "channel_model.sv",
+               ROOT / "model" / "wakeup_tb.sv"]
+    commands = [
+        ["iverilog", "-g2012", "-Wall", "-s", "sequencer", "-o", str(work / "sequencer.vvp"),
+         str(sources[0])],
+        ["iverilog", "-g2012", "-Wall", "-s", "wakeup_tb", "-o", str(work / "model_wakeup.vvp")]
+        + [str(source) for source in sources],
+    ]
+    for command in commands:
+        result = subprocess.run(command, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"{' '.join(command)} failed: {result.stderr.strip()}")
+
+
+def model_wakeup(work, label, offset, vdd, parameters):
+    # Model wake-up in Icarus, driven by the sequencer
+    wave_file = work / f"model_{label}.txt"
+    command = ["vvp", "-n", str(work / "model_wakeup.vvp"), f"+model_params={parameters}",
+               f"+vdd={vdd}", f"+offset={offset}", f"+waveform={wave_file}"]
+    print(f"vvp model wake-up {label}", file=sys.stderr, flush=True)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    (work / f"model_{label}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model wake-up {label} failed (see {work}/model_{label}.log)")
+    wave = measure.read_waveforms(wave_file, ["time", "out"])
+    return wave["time"], wave["out"]
+
+
+def main():
+    try:
+        work, vdd, corner = environment()
+
+        # Parameters from the block benches
+        parameters = {}
+        parameters.update(amplify_ac(work))
+        parameters.update(power_down(work))
+        parameters.update(settle_and_release(work, vdd))
+        parameters.update(driver_range(work, vdd))
+        path = write_parameters(work, corner, parameters)
+        for name in PARAMETERS:
+            print(f"{name} = {parameters[name]:.6g}")
+
+        # Wake-up of the model and of the transistors
+        (work / "sequencer.spice").write_text(sequencer_deck())
+        compile_model(work)
+        errors = []
+        for label, offset in OFFSETS:
+            runs = {
+                "model": model_wakeup(work, label, offset, vdd, path),
+                "spice": spice_wakeup(work, label, offset),
+            }
+            times = {}
+            for kind, (time, out) in runs.items():
+                wake, crossings = measure.wakeup_time(time, out, ENABLE_TIME, FINAL_TIME, WAKEUP_BAND)
+                times[kind] = wake
+                print(f"wakeup_{kind}_us_{label} = {wake * 1e6:.4f}")
+                print(f"crossings_{kind}_{label} = {crossings}")
+            errors.append(100 * abs(times["model"] - times["spice"]) / times["spice"])
+            print(f"wakeup_error_pct_{label} = {errors[-1]:.3f}")
+        print(f"wakeup_error_pct = {max(errors):.3f}")
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
