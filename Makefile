@@ -18,7 +18,7 @@ main: build
 	signoff sim $(CONFIG) wakeup --corner tt
 	signoff sim $(CONFIG) burst --corner tt
 
-build: netlists rtl layout check-built
+build: netlists rtl model layout check-built
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 
 include rtl/rtl.mk
+include model/model.mk
 
 # Driver layout from its Magic script
 layout: $(LAYOUT_GDS)
@@ -72,7 +73,7 @@ test-generated:
 	done
 
 # What CI runs
-test: build test-generated test-rtl test-measures signoff
+test: build test-generated test-rtl test-measures test-model signoff
 
 # Both configurations run whole, the channel's and the drawn driver's
 signoff: check-built

@@ -21,28 +21,30 @@ module channel_model (
   // Parameters and their defaults
   // The defaults are the tt run of model/model_bench.py recorded in
   // doc/model_records.md. Names and meanings are listed there.
-  localparam int COUNT = 19;
+  localparam int COUNT = 22;
   string names[COUNT] = '{
       "gain_midband", "fl_hz", "fh_hz", "out_offset_v",
       "vmid_ratio", "vmid_tau_s", "vmid_off_v", "vmid_off_tau_s",
-      "preamp_off_v", "preamp_slew_v_per_s", "settle_tau_s", "release_kick_v",
+      "preamp_off_v", "preamp_slew_v_per_s", "preamp_low_v", "settle_tau_s",
+      "settle_slew_v_per_s", "release_kick_v",
       "driver_delay_s", "driver_slew_v_per_s", "driver_tau_s", "driver_low_v",
-      "idd_off_a", "idd_settle_a", "idd_amp_a"
+      "idd_off_a", "idd_settle_a", "idd_amp_a", "out_leak_a"
   };
   real values[COUNT] = '{
       99.6, 0.0055, 50e3, 0.8e-3,
       0.4993, 1.2e-6, 0.33, 20e-6,
-      1.79, 1.0e6, 1.5e-6, 10e-3,
+      1.79, 1.0e6, 0.0, 1.5e-6,
+      0.2e6, 10e-3,
       0.4e-6, 3.0e6, 0.2e-6, 0.42,
-      0.02e-6, 180e-6, 180e-6
+      0.02e-6, 180e-6, 180e-6, 0.0
   };
-  real out_leak_a = 0.0;
 
   real gain_midband, fl_hz, fh_hz, out_offset_v;
   real vmid_ratio, vmid_tau_s, vmid_off_v, vmid_off_tau_s;
-  real preamp_off_v, preamp_slew_v_per_s, settle_tau_s, release_kick_v;
+  real preamp_off_v, preamp_slew_v_per_s, preamp_low_v, settle_tau_s;
+  real settle_slew_v_per_s, release_kick_v;
   real driver_delay_s, driver_slew_v_per_s, driver_tau_s, driver_low_v;
-  real idd_off_a, idd_settle_a, idd_amp_a;
+  real idd_off_a, idd_settle_a, idd_amp_a, out_leak_a;
 
   // Find a parameter by name
   function automatic int index_of(input string name);
@@ -71,10 +73,6 @@ module channel_model (
       fields = $sscanf(line, "%s %f %s", name, value, extra);
       if (fields <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
       if (fields != 2) $fatal(1, "channel_model: %s line %0d is not 'name value': %s", path, line_number, line);
-      if (name == "out_leak_a") begin
-        out_leak_a = value;
-        continue;
-      end
       index = index_of(name);
       if (index < 0) $fatal(1, "channel_model: %s line %0d has unknown parameter %s", path, line_number, name);
       if (seen[index]) $fatal(1, "channel_model: %s gives %s twice", path, name);
@@ -100,17 +98,22 @@ module channel_model (
     vmid_off_tau_s = values[7];
     preamp_off_v = values[8];
     preamp_slew_v_per_s = values[9];
-    settle_tau_s = values[10];
-    release_kick_v = values[11];
-    driver_delay_s = values[12];
-    driver_slew_v_per_s = values[13];
-    driver_tau_s = values[14];
-    driver_low_v = values[15];
-    idd_off_a = values[16];
-    idd_settle_a = values[17];
-    idd_amp_a = values[18];
+    preamp_low_v = values[10];
+    settle_tau_s = values[11];
+    settle_slew_v_per_s = values[12];
+    release_kick_v = values[13];
+    driver_delay_s = values[14];
+    driver_slew_v_per_s = values[15];
+    driver_tau_s = values[16];
+    driver_low_v = values[17];
+    idd_off_a = values[18];
+    idd_settle_a = values[19];
+    idd_amp_a = values[20];
+    out_leak_a = values[21];
     for (int i = 0; i < COUNT; i++)
-      if (i != 3 && i != 11 && values[i] <= 0.0 && names[i] != "driver_low_v")
+      if (values[i] <= 0.0 && names[i] != "out_offset_v" && names[i] != "release_kick_v"
+          && names[i] != "preamp_low_v" && names[i] != "driver_low_v"
+          && names[i] != "out_leak_a")
         $fatal(1, "channel_model: %s must be positive, got %g", names[i], values[i]);
   endtask
 
@@ -146,7 +149,11 @@ module channel_model (
     // Input capacitors
     // Power-down leaves C1 floating, so an electrode step while off lands on
     // the input node and the settle interval must remove it.
-    if (en && settle) stored = stored + (difference - stored) * approach(dt, settle_tau_s);
+    if (en && settle) begin
+      change = (difference - stored) * approach(dt, settle_tau_s);
+      step = settle_slew_v_per_s * dt;
+      stored = stored + clamp(change, -step, step);
+    end
     else if (en) stored = stored + (difference - stored) * approach(dt, tau_low);
 
     // Preamplifier output
@@ -155,7 +162,9 @@ module channel_model (
       vpre = vpre + (preamp_off_v - vpre) * approach(dt, vmid_off_tau_s);
       deviation = 0.0;
     end else if (settle) begin
-      target = clamp(input_node, 0.0, vdd);
+      // The follower loop opens while its input is under preamp_low_v, because
+      // the inverting side's switch stops conducting near ground.
+      target = (input_node >= preamp_low_v) ? clamp(input_node, 0.0, vdd) : 0.0;
       change = (target - vpre) * approach(dt, tau_follow);
       step = preamp_slew_v_per_s * dt;
       vpre = vpre + clamp(change, -step, step);

@@ -3,6 +3,10 @@ import math
 import pathlib
 
 
+# A wake-up must end this long before the final value is taken
+SETTLED_SPAN = 50e-6
+
+
 class MeasureError(Exception):
     pass
 
@@ -156,6 +160,20 @@ def wakeup_time(times, values, enable_time, final_time, band):
                 entered = None
             inside = now_inside
         previous_time, previous_error = time, error
-    if entered is None:
-        raise MeasureError(f"output never stays within {band:g} of its final value")
+    if entered is None or entered > final_time - SETTLED_SPAN:
+        raise MeasureError(f"output does not stay within {band:g} of its final value "
+                           f"for the last {SETTLED_SPAN * 1e6:g} us")
     return entered - enable_time, crossings
+
+
+def worst_error_pct(pairs):
+    # Worst relative error of the model's wake-up time over the offsets
+    # pairs maps each offset to its model and transistor wake-up times.
+    if not pairs:
+        raise MeasureError("no wake-up times to compare")
+    errors = {}
+    for label, (model, transistor) in pairs.items():
+        if transistor <= 0:
+            raise MeasureError(f"transistor wake-up time at {label} is not positive")
+        errors[label] = 100 * abs(model - transistor) / transistor
+    return max(errors.values()), errors

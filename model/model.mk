@@ -16,3 +16,10 @@ $(MODEL_WAKEUP_VVP): $(MODEL_SOURCES) model/wakeup_tb.sv $(SEQUENCER_SOURCES)
 test-model: $(MODEL_WAKEUP_VVP)
 	python3 tests/test_model_measure.py
 	python3 tests/test_channel_model.py
+
+# Long records on the model with tt parameters, outside CI
+model-flatness: $(MODEL_FLATNESS_VVP)
+	python3 model/model_records.py flatness
+
+model-bursts: $(MODEL_BURSTS_VVP)
+	python3 model/model_records.py bursts

@@ -20,11 +20,18 @@ OFFSETS = [("neg", -0.3), ("pos", 0.3)]
 # (0.80 V at ss_cold), so the edge is crossed once.
 WAKEUP_BAND = 0.7
 
+# vpre under this level with its input well above it marks an open follower loop
+OPEN_LOOP_LEVEL = 0.1
+
+# Collapse time constant of a vmid that does not move toward its off level
+HOLD_TAU = 1.0
+
 # Order of the parameter file, as channel_model.sv lists them
 PARAMETERS = [
     "gain_midband", "fl_hz", "fh_hz", "out_offset_v",
     "vmid_ratio", "vmid_tau_s", "vmid_off_v", "vmid_off_tau_s",
-    "preamp_off_v", "preamp_slew_v_per_s", "settle_tau_s", "release_kick_v",
+    "preamp_off_v", "preamp_slew_v_per_s", "preamp_low_v", "settle_tau_s",
+    "settle_slew_v_per_s", "release_kick_v",
     "driver_delay_s", "driver_slew_v_per_s", "driver_tau_s", "driver_low_v",
     "idd_off_a", "idd_settle_a", "idd_amp_a", "out_leak_a",
 ]
@@ -129,6 +136,14 @@ let gain = mag(v(xchannel.vpre))
     }
 
 
+def collapse_time_constant(time, vmid, vmid_off):
+    # vmid floats in power-down and may hold its level for far longer than the run
+    try:
+        return measure.decay_time_constant(time, vmid, 100e-6, 199e-6, vmid_off)
+    except MeasureError:
+        return HOLD_TAU
+
+
 def power_down(work):
     # Levels, current and leakage in power-down, and the collapse of vmid
     deck = preamble("channel power-down for the model") + """
@@ -161,7 +176,7 @@ let leak = vbus#branch
     return {
         "vmid_off_v": vmid_off,
         "preamp_off_v": measure.value_at(time, wave["vpre"], 19e-6),
-        "vmid_off_tau_s": measure.decay_time_constant(time, wave["vmid"], 100e-6, 199e-6, vmid_off),
+        "vmid_off_tau_s": collapse_time_constant(time, wave["vmid"], vmid_off),
         "idd_off_a": measure.average(time, wave["idd"], 10e-6, 19e-6),
         "out_leak_a": measure.average(time, wave["leak"], 180e-6, 199e-6),
     }
@@ -226,7 +241,20 @@ let idd = -vdd#branch
     deviation = [value - mid for value, mid in zip(inp, vmid)]
     kicked = measure.peak_deviation(time, deviation, 25e-6, 28e-6, 0.0)
     kicked_time = next(t for t, value in zip(time, deviation) if t >= 25e-6 and value == kicked)
-    settle_tau = measure.time_constant(time, deviation, kicked_time, 0.0)
+    direction = 1 if kicked < 0 else -1
+    settle_slew = measure.slew_rate(time, deviation, kicked_time, 0.8 * kicked, 0.5 * kicked) * direction
+    tail = measure.crossing(time, deviation, 0.1 * kicked, kicked_time, direction)
+    settle_tau = measure.crossing(time, deviation, 0.1 * kicked / 2.718281828, tail, direction) - tail
+
+    # Follower input at which the loop closes again after the step
+    # An open loop drives vpre to ground, whereas a slewing follower only lags.
+    gap = [value - node for value, node in zip(vpre, inp)]
+    opened = [t for t, value, node in zip(time, vpre, inp)
+              if 25e-6 <= t <= 40e-6 and value < OPEN_LOOP_LEVEL and node - value > 0.1]
+    preamp_low = 0.0
+    if opened:
+        closed = measure.crossing(time, gap, -0.05, opened[0], 1)
+        preamp_low = measure.value_at(time, inp, closed)
 
     # Kick at release
     resting = measure.average(time, vpre, 44.5e-6, 45e-6)
@@ -236,7 +264,9 @@ let idd = -vdd#branch
         "vmid_ratio": vmid_final / vdd,
         "vmid_tau_s": measure.time_constant(time, vmid, start, vmid_settled),
         "preamp_slew_v_per_s": preamp_slew,
+        "preamp_low_v": preamp_low,
         "settle_tau_s": settle_tau,
+        "settle_slew_v_per_s": abs(settle_slew),
         "release_kick_v": kick,
         "driver_delay_s": max(driver_delay, 0.0),
         "driver_slew_v_per_s": driver_slew,
@@ -373,7 +403,7 @@ def main():
         # Wake-up of the model and of the transistors
         (work / "sequencer.spice").write_text(sequencer_deck())
         compile_model(work)
-        errors = []
+        pairs = {}
         for label, offset in OFFSETS:
             runs = {
                 "model": model_wakeup(work, label, offset, vdd, path),
@@ -385,9 +415,11 @@ def main():
                 times[kind] = wake
                 print(f"wakeup_{kind}_us_{label} = {wake * 1e6:.4f}")
                 print(f"crossings_{kind}_{label} = {crossings}")
-            errors.append(100 * abs(times["model"] - times["spice"]) / times["spice"])
-            print(f"wakeup_error_pct_{label} = {errors[-1]:.3f}")
-        print(f"wakeup_error_pct = {max(errors):.3f}")
+            pairs[label] = (times["model"], times["spice"])
+        worst, errors = measure.worst_error_pct(pairs)
+        for label, error in errors.items():
+            print(f"wakeup_error_pct_{label} = {error:.3f}")
+        print(f"wakeup_error_pct = {worst:.3f}")
     except (BenchError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

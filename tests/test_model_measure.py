@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Known-answer cases of the model bench's measurements"""
+import json
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STEP = 10e-9
+
+
+def grid(start, stop, extra=()):
+    # Fine time grid that holds every breakpoint
+    count = int(round((stop - start) / STEP))
+    points = {start + index * STEP for index in range(count + 1)}
+    points.update(extra)
+    return sorted(point for point in points if start <= point <= stop)
+
+
+def synthesize(signal):
+    # Build a waveform from its description
+    kind = signal["kind"]
+    if kind == "pwl":
+        corners = signal["points"]
+        times = grid(corners[0][0], corners[-1][0], [time for time, _ in corners])
+        values = [measure.value_at([t for t, _ in corners], [v for _, v in corners], time) for time in times]
+        return times, values
+    if kind == "exponential":
+        times = grid(0.0, signal["stop"], [signal["start"]])
+        values = []
+        for time in times:
+            if time <= signal["start"]:
+                values.append(signal["initial"])
+            else:
+                decay = math.exp(-(time - signal["start"]) / signal["tau"])
+                values.append(signal["final"] + (signal["initial"] - signal["final"]) * decay)
+        return times, values
+    if kind == "sine":
+        times = grid(0.0, signal["stop"], [signal["start"]])
+        values = [signal["before"] if time < signal["start"] else
+                  signal["offset"] + signal["amplitude"] * math.sin(2 * math.pi * signal["frequency"] * time)
+                  for time in times]
+        return times, values
+    if kind == "lowpass":
+        decades = math.log10(signal["to"] / signal["from"])
+        count = int(round(decades * signal["points_per_decade"]))
+        frequencies = [signal["from"] * 10 ** (index / signal["points_per_decade"]) for index in range(count + 1)]
+        values = [signal["gain"] / math.sqrt(1 + (frequency / signal["corner"]) ** 2) for frequency in frequencies]
+        return frequencies, values
+    raise ValueError(f"unknown signal kind {kind}")
+
+
+def run_measure(case):
+    name = case["measure"]
+    if name == "worst_error_pct":
+        return [measure.worst_error_pct({label: tuple(pair) for label, pair in pairs.items()})[0]
+                for pairs in case["cases"]]
+    times, values = synthesize(case["signal"])
+    function = getattr(measure, name)
+    result = function(times, values, **case["arguments"])
+    return list(result) if isinstance(result, tuple) else [result]
+
+
+def check_case(path):
+    # Compare one case with its expected answer, or expect a failure
+    case = json.loads(path.read_text())
+    if case.get("fails"):
+        try:
+            result = run_measure(case)
+        except measure.MeasureError as error:
+            return [], f"failed as expected ({error})"
+        return [f"gave {result}, expected a failure"], ""
+    try:
+        result = run_measure(case)
+    except measure.MeasureError as error:
+        return [f"failed: {error}"], ""
+    expected = case["expect"] if isinstance(case["expect"], list) else [case["expect"]]
+    problems = []
+    if len(result) != len(expected):
+        problems.append(f"gave {len(result)} values, expected {len(expected)}")
+    for index, (got, want) in enumerate(zip(result, expected)):
+        tolerance = case["tolerance"] if isinstance(want, float) else 0
+        if abs(got - want) > tolerance:
+            problems.append(f"value {index} = {got:g}, expected {want:g} +- {tolerance:g}")
+    return problems, f"gave {', '.join(f'{value:g}' for value in result)}"
+
+
+def check_bad_file(path, columns):
+    # A missing or garbled waveform file must fail
+    try:
+        measure.read_waveforms(path, columns)
+    except measure.MeasureError as error:
+        return [], f"failed as expected ({error})"
+    return ["was read without an error"], ""
+
+
+def main():
+    cases = sorted(CASES.glob("model_*.json"))
+    bad_files = sorted(CASES.glob("model_wave_*.txt")) + [CASES / "model_wave_missing.txt"]
+    if not cases:
+        print("no model measure cases found")
+        return 1
+    passed = failed = 0
+    checks = [(path, lambda path=path: check_case(path)) for path in cases]
+    checks += [(path, lambda path=path: check_bad_file(path, ["time", "out"])) for path in bad_files]
+    for path, check in checks:
+        problems, note = check()
+        if problems:
+            failed += 1
+            print(f"FAIL {path.name}: " + "; ".join(problems))
+        else:
+            passed += 1
+            print(f"pass {path.name}: {note}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
