@@ -19,8 +19,8 @@ module channel_model (
   localparam real IREF_NOMINAL = 2e-6;
 
   // Parameters and their defaults
-  // The defaults are the tt run of model/model_bench.py recorded in
-  // doc/model_records.md. Names and meanings are listed there.
+  // The defaults are the parameter file of the tt run of model/model_bench.py
+  // recorded in doc/model_records.md, which lists the names and meanings.
   localparam int COUNT = 22;
   string names[COUNT] = '{
       "gain_midband", "fl_hz", "fh_hz", "out_offset_v",
@@ -31,12 +31,12 @@ module channel_model (
       "idd_off_a", "idd_settle_a", "idd_amp_a", "out_leak_a"
   };
   real values[COUNT] = '{
-      99.6, 0.0055, 50e3, 0.8e-3,
-      0.4993, 1.2e-6, 0.33, 20e-6,
-      1.79, 1.0e6, 0.0, 1.5e-6,
-      0.2e6, 10e-3,
-      0.4e-6, 3.0e6, 0.2e-6, 0.42,
-      0.02e-6, 180e-6, 180e-6, 0.0
+      99.1439, 0.0338581, 49877.8, -0.000163515,
+      0.499296, 9.90385e-08, 0.335973, 0.151701,
+      1.79672, 446524, 0, 1.50713e-06,
+      100134, 0.0125784, 6.29092e-07, 2.51768e+06,
+      1.14344e-07, 0.0367037, 5.93224e-10, 0.000177725,
+      0.000177731, 4.03454e-11
   };
 
   real gain_midband, fl_hz, fh_hz, out_offset_v;
@@ -137,31 +137,36 @@ module channel_model (
   // Advance every state by dt seconds
   task automatic advance(input real dt);
     real difference, target, input_node, step, tau_low, tau_high, tau_follow, change;
+    logic on, settling;
+
+    // Unknown controls count as power-down and fast-settle, the sequencer's reset state
+    on = (en === 1'b1);
+    settling = (settle !== 1'b0);
     difference = elp - eln;
     tau_low = 1.0 / (2.0 * PI * fl_hz);
     tau_high = 1.0 / (2.0 * PI * fh_hz);
     tau_follow = tau_high / gain_midband;
 
     // Mid-rail start-up and collapse
-    if (en) vmid = vmid + (vmid_ratio * vdd - vmid) * approach(dt, vmid_tau_s);
+    if (on) vmid = vmid + (vmid_ratio * vdd - vmid) * approach(dt, vmid_tau_s);
     else vmid = vmid + (vmid_off_v - vmid) * approach(dt, vmid_off_tau_s);
 
     // Input capacitors
     // Power-down leaves C1 floating, so an electrode step while off lands on
     // the input node and the settle interval must remove it.
-    if (en && settle) begin
+    if (on && settling) begin
       change = (difference - stored) * approach(dt, settle_tau_s);
       step = settle_slew_v_per_s * dt;
       stored = stored + clamp(change, -step, step);
     end
-    else if (en) stored = stored + (difference - stored) * approach(dt, tau_low);
+    else if (on) stored = stored + (difference - stored) * approach(dt, tau_low);
 
     // Preamplifier output
     input_node = vmid + (difference - stored);
-    if (!en) begin
+    if (!on) begin
       vpre = vpre + (preamp_off_v - vpre) * approach(dt, vmid_off_tau_s);
       deviation = 0.0;
-    end else if (settle) begin
+    end else if (settling) begin
       // The follower loop opens while its input is under preamp_low_v, because
       // the inverting side's switch stops conducting near ground.
       target = (input_node >= preamp_low_v) ? clamp(input_node, 0.0, vdd) : 0.0;
@@ -176,18 +181,18 @@ module channel_model (
     end
 
     // Output driver into the bus
-    if (en && ($realtime * 1e-9 - enabled_at) >= driver_delay_s) begin
+    if (on && ($realtime * 1e-9 - enabled_at) >= driver_delay_s) begin
       target = (vpre >= driver_low_v) ? vpre + out_offset_v : 0.0;
       change = (target - out) * approach(dt, driver_tau_s);
       step = driver_slew_v_per_s * dt;
       out = out + clamp(change, -step, step);
-    end else if (!en) begin
+    end else if (!on) begin
       out = out + out_leak_a * dt / BUS_CAP;
     end
 
     // Supply current
-    if (!en) idd = idd_off_a;
-    else if (settle) idd = idd_settle_a * iref_scale();
+    if (!on) idd = idd_off_a;
+    else if (settling) idd = idd_settle_a * iref_scale();
     else idd = idd_amp_a * iref_scale();
   endtask
 
@@ -237,13 +242,13 @@ module channel_model (
       join_any
       disable wait_step;
       if (en !== was_enabled || settle !== was_settling) changed_at = $realtime;
-      if (en && !was_enabled) enabled_at = $realtime * 1e-9;
-      if (en && was_settling && !settle) kick_at_release();
+      if (en === 1'b1 && was_enabled !== 1'b1) enabled_at = $realtime * 1e-9;
+      if (en === 1'b1 && was_settling === 1'b1 && settle === 1'b0) kick_at_release();
       advance(($realtime - last_time) * 1e-9);
       last_time = $realtime;
       was_enabled = en;
       was_settling = settle;
-      out_driven = en;
+      out_driven = (en === 1'b1);
     end
   end
 

@@ -177,3 +177,33 @@ def worst_error_pct(pairs):
             raise MeasureError(f"transistor wake-up time at {label} is not positive")
         errors[label] = 100 * abs(model - transistor) / transistor
     return max(errors.values()), errors
+
+
+def sine_amplitude(times, values, frequency, start, stop):
+    # Least-squares amplitude of a sine at a known frequency, with offset and drift
+    rows = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    if len(rows) < 8:
+        raise MeasureError("too few points for a sine fit")
+    omega = 2 * math.pi * frequency
+    basis = [[1.0, time - start, math.sin(omega * time), math.cos(omega * time)] for time, _ in rows]
+    size = 4
+    normal = [[sum(row[i] * row[j] for row in basis) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, (_, value) in zip(basis, rows)) for i in range(size)]
+
+    # Solve the normal equations by Gaussian elimination with pivoting
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(normal[row][column]))
+        if abs(normal[pivot][column]) < 1e-30:
+            raise MeasureError("sine fit is singular")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        for row in range(column + 1, size):
+            factor = normal[row][column] / normal[column][column]
+            for index in range(column, size):
+                normal[row][index] -= factor * normal[column][index]
+            right[row] -= factor * right[column]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(normal[row][index] * solution[index] for index in range(row + 1, size))
+        solution[row] = (right[row] - known) / normal[row][row]
+    return math.hypot(solution[2], solution[3])

@@ -3,7 +3,7 @@
 MODEL_SOURCES := model/channel_model.sv
 MODEL_WAKEUP_VVP := build/model/wakeup_tb.vvp
 
-.PHONY: model test-model
+.PHONY: model test-model model-flatness model-bursts
 
 model: $(MODEL_WAKEUP_VVP)
 
@@ -16,6 +16,17 @@ $(MODEL_WAKEUP_VVP): $(MODEL_SOURCES) model/wakeup_tb.sv $(SEQUENCER_SOURCES)
 test-model: $(MODEL_WAKEUP_VVP)
 	python3 tests/test_model_measure.py
 	python3 tests/test_channel_model.py
+
+MODEL_FLATNESS_VVP := build/model/flatness_tb.vvp
+MODEL_BURSTS_VVP := build/model/bursts_tb.vvp
+
+$(MODEL_FLATNESS_VVP): $(MODEL_SOURCES) model/flatness_tb.sv $(SEQUENCER_SOURCES)
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s flatness_tb -o $@ $(SEQUENCER_SOURCES) $(MODEL_SOURCES) model/flatness_tb.sv
+
+$(MODEL_BURSTS_VVP): $(MODEL_SOURCES) model/bursts_tb.sv $(SEQUENCER_SOURCES)
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s bursts_tb -o $@ $(SEQUENCER_SOURCES) $(MODEL_SOURCES) model/bursts_tb.sv
 
 # Long records on the model with tt parameters, outside CI
 model-flatness: $(MODEL_FLATNESS_VVP)

@@ -40,9 +40,13 @@ def synthesize(signal):
                 values.append(signal["final"] + (signal["initial"] - signal["final"]) * decay)
         return times, values
     if kind == "sine":
-        times = grid(0.0, signal["stop"], [signal["start"]])
+        step = signal.get("step", STEP)
+        count = int(round(signal["stop"] / step))
+        times = sorted({index * step for index in range(count + 1)} | {signal["start"]})
+        drift = signal.get("drift", 0.0)
         values = [signal["before"] if time < signal["start"] else
-                  signal["offset"] + signal["amplitude"] * math.sin(2 * math.pi * signal["frequency"] * time)
+                  signal["offset"] + drift * time
+                  + signal["amplitude"] * math.sin(2 * math.pi * signal["frequency"] * time)
                   for time in times]
         return times, values
     if kind == "lowpass":
