@@ -277,3 +277,40 @@ The figures below are from the schematic with the driver's extracted layout, by 
 
 ### Wake-up at sf, -20 C and 1.62 V
 The wake-up misses the specification's 2 mV at sf, -20 C and 1.62 V with -0.3 V of electrode offset (5.815 mV), with the OTA input difference at release at 4.4 mV. The offset step kicks the non-inverting input to 0.15 V while the channel is off. The fast-settle switch is one lvt pfet, whose drive at that input is the mid-rail voltage less its threshold, and a slow pfet at -20 C leaves it about 2 uA for 50 pF of C1. The OTA follows the low input in its follower mode and pulls `vpre` to 0.02 V, where the inverting side's switch barely conducts either, so both inputs are still 8 mV from `vmid` 5 us before release (a copy of `wakeup` that writes its waveforms, run with `signoff sim` at that crossing). The transmission gate of the first cut passed here but missed the noise. A wider switch raises fL over 0.5 Hz at fs_hot through its junction area, and a longer settle interval would push `ready` past 50 us, so the case is listed in `signoff/pending` and not mended in this cut.
+
+## Real-number model
+
+The model (`model/channel_model.sv`) takes its parameters from `model/model_bench.py`, the command bench `model` of `signoff/mamey_lead.toml`, which also compares its wake-up time with that of the transistors. Its equations, parameters and records are described in `doc/model_records.md`.
+
+### Wake-up time and its band
+The wake-up time is the time from the rise of `enable` at 5 us until `out` enters, for the last time, a band of plus or minus 0.7 V around its own value 200 us after `enable`. `model/measure.py` measures it with one function for both waveforms. In both runs the bus starts at 0 V. In ngspice the other driver of `benches/fixture.spice` holds it at 0 V through 10 kOhm until `enable`, and in Icarus the model's own bus starts at 0 V and holds its charge until the driver takes it.
+
+The band is this wide because the transistor output overshoots at every corner. In power-down the OTA output rests near `vdd` (1.79 V at tt), and when `en` rises the driver follows it up faster than the OTA slews down to `vmid`. The output peaks up to 605 mV over its final value (ff_hot, +0.3 V) and rings through its final value at tt with -0.3 V. A narrower band is therefore crossed several times, as the counts below show. They come from the transistor wake-up of the first development run of the bench (`signoff sim` of a development copy of the configuration, extracted driver), with the crossings of either band edge counted after `enable`.
+
+| Corner, offset | Overshoot | 0.6 V | 50 mV | 20 mV | 2 mV |
+|---|---|---|---|---|---|
+| tt, -0.3 V | 462 mV | 1 | 5 | 5 | 7 |
+| tt, +0.3 V | 495 mV | 1 | 3 | 5 | 9 |
+| ss_cold, -0.3 V | 0 mV | 1 | 1 | 1 | 1 |
+| ss_cold, +0.3 V | 179 mV | 1 | 3 | 3 | 1 |
+| ff_hot, -0.3 V | 579 mV | 1 | 5 | 3 | 3 |
+| ff_hot, +0.3 V | 605 mV | 3 | 3 | 3 | 5 |
+| fs_hot, -0.3 V | 371 mV | 1 | 5 | 5 | 3 |
+| fs_hot, +0.3 V | 398 mV | 1 | 5 | 5 | 3 |
+
+The band of 0.7 V is the narrowest round value that stays clear of the largest overshoot, and it is under the lowest final output (0.80 V at ss_cold), so every waveform starts outside it. The bench prints the crossings of each waveform (`crossings_model_neg` and so on) and exits with an error when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us. Note that with this band the figure measures the start of the channel (the sequencer's 2.5 us to `en`, the bias and driver start and the slew of the bus), and at ss_cold with -0.3 V the time during which the follower loop is open. The settling to 2 mV is judged by the `wakeup` bench, not by this figure.
+
+### Input capacitors recharge at a limited rate
+The first model recharged C1 with one time constant, taken at 63% of the recovery from a 0.6 V electrode step in fast-settle. At ss_cold that gave 4.6 us, which by the model's equations leaves about 8 mV on the input at release (0.6 V times e to the -20/4.6), and the model's output went to ground after release. The bench then stopped with "output is inside the band at enable" (`signoff sim` of the development copy at ss_cold). The transistor recovery is rate-limited for a large step (0.061 V/us at ss_cold, the current of the lvt pfet switch into 50 pF) and exponential near the end. The model now limits the rate of C1's charge to `settle_slew_v_per_s` and takes `settle_tau_s` from the tail, between 10% and 3.7% of the step.
+
+### Follower loop open near ground
+At ss_cold with -0.3 V the offset step leaves the non-inverting input at 0.22 V when `en` rises, under the inverting input, which C1 holds at 0.81 V. The OTA output falls to ground, where the inverting side's switch no longer conducts, so the follower loop stays open until the non-inverting input passes the inverting one at 11.5 us (transistor waveform of the first development run). The model sends the follower output to ground while its input is under `preamp_low_v`, which the bench reads as the input at which the loop closes again after the 0.6 V step in its fast-settle bench.
+
+### Slew lag taken for an open loop
+The first reading of `preamp_low_v` counted any lag of the follower over 50 mV as an open loop. At tt the OTA slews at 0.45 V/us behind an input that falls at 0.6 V/us, so it read 0.654 V, the model held its follower at ground for 3 us, and `wakeup_error_pct` read 105.7% at tt. An open loop is now recognised only where the follower output is under 0.1 V with its input more than 0.1 V above it, which gives 0 V at tt, ff_hot and fs_hot and 0.570 V at ss_cold.
+
+### Unknown controls at time 0
+The model's first step ran in amplify mode while the sequencer's outputs were still unknown, which set the preamplifier output to `vmid` in place of its power-down level (1.98 V at ff_hot). The driver then rose with the OTA at 0.26 V/us, and `wakeup_error_pct` read 19.7% at ff_hot. Unknown `en` and `settle` now count as power-down and fast-settle, the sequencer's reset state.
+
+### vmid holds in power-down
+At ff_hot `vmid` did not move toward its power-down level in the 140 us after `en` fell (it held 0.988 V), so the exponential fit of its collapse had no decay to measure and the bench stopped. Where the node does not move toward its power-down level, the bench now sets `vmid_off_tau_s` to 1 s and prints it. The wake-up comparison starts from power-down at time 0 and does not depend on this parameter.
