@@ -15,12 +15,12 @@ rreset reset_source rst_n 1k
 
 * Enable pulses
 * The short disable from 50.6 us to 52 us spans one clock edge, and the
-* wake-up from 105 us is dropped at 135 us, before ready.
+* wake-up from 105 us is dropped at 140 us, after settle and before ready.
 venable enable_source 0 pwl(
 + 0 0 1u 0 1.005u {vdd}
 + 50.6u {vdd} 50.605u 0 52u 0 52.005u {vdd}
 + 100u {vdd} 100.005u 0 105u 0 105.005u {vdd}
-+ 135u {vdd} 135.005u 0)
++ 140u {vdd} 140.005u 0)
 renable enable_source enable 1k
 
 xsequencer clk rst_n enable en settle ready vdd 0 sequencer
@@ -32,7 +32,7 @@ cready ready 0 100f
 
 .control
 save v(vdd) v(enable) v(en) v(settle) v(ready)
-tran 1n 137u 0 20n
+tran 1n 142u 0 20n
 
 let half = v(vdd)[0] / 2
 let en_wave = v(en)
@@ -44,9 +44,9 @@ let idle_at = 0.9u
 let enable_at = 1.0025u
 let disable_at = 50.6025u
 let restart_at = 52.0025u
-let abort_at = 135.0025u
+let abort_at = 140.0025u
 let abort_from = 105u
-let abort_to = 137u
+let abort_to = 142u
 .include benches/measure/sequencer.ngs
 .endc
 
