@@ -150,6 +150,9 @@ The first wired bias drawing netlisted as `.subckt bias iref en vdd vss ib_ota i
 ### Operating point moved with the element order
 The first wired cells gave the same elements as before in another order, and `signoff sim signoff/mamey_lead.toml gain --corner tt` read the OTA inputs at 0.89876 V instead of 0.89867 V and fL at 0.005501 Hz instead of 0.0055068 Hz (gain 39.968 dB in both, schematic). The OTA inputs hang on the pseudo-resistors, so the solver holds their operating point only loosely, and the order of the matrix moves it. Each of the four cells moved it on its own. The instances of every schematic are now in the order of the old netlist, the netlists equal the old ones apart from the path comment, and `gain` and `driver_loop` at tt give the same figures to the last printed digit. Keep the instance order when you redraw a cell.
 
+### Pin current read through an ideal bus source
+A development run of the model bench's power-down deck with the bus held at vdd/2 by an ideal source, after the driver had fought it while awake, read 4.2 uA leaving the pin at tt, and a copy at fs_hot read 10 uA at 100 us and 0.9 uA at 100 us when only the stop time was changed. A real current of that size would move a bus held through 10 kOhm by 9 mV to 100 mV. The same deck with 10 kOhm in place of the ideal source read the bus 0.0002 mV from vdd/2 at fs_hot, and a copy of `burst` with the other driver at vdd/2 and then vdd/4 read at most 0.0008 mV at tt, ss_cold, ff_hot and fs_hot (`signoff sim`, schematic with the extracted driver). So no pin current of that size flows once a real bus source is in place. The reading through the ideal source moved with the stop time of the run, which points to the integration of the 200 pF bus capacitor against a source of zero impedance, but that cause was not pursued further. The benches hold the bus through 10 kOhm, and the pin leakage in power-down reads at most 0.2 nA at 0 V, vdd/4, vdd/2 and vdd.
+
 ## Driver layout
 
 The driver is drawn by `layout/driver.tcl` from the PDK's own Magic device generators, and `make layout` writes `build/layout/driver.gds`. `signoff run signoff/driver.toml` checks it (KLayout and Magic DRC, LVS, extraction with capacitance only) and judges the phase margin on the extracted netlist at tt, ss_cold, ff_hot and fs_hot. The picture `doc/driver_layout.png` is made by `make layout-png`.

@@ -1,0 +1,191 @@
+# mamey-lead datasheet
+
+mamey-lead is a duty-cycled biopotential channel for a SKY130 microcontroller. It takes one ECG or EMG electrode pair, amplifies the difference by +100 (out minus `vmid` is 100 times elp minus eln) over 0.5 Hz to 150 Hz and more, and drives the result onto the microcontroller's shared ADC input, which carries 200 pF of bus, pin and anti-aliasing capacitor. The output is valid within 50 us of `enable`, and the driver is high-impedance in power-down, so another block can use the same ADC input while the channel sleeps.
+
+Use it where a biopotential is sampled in bursts: firmware raises `enable`, waits for `ready`, takes its samples and lowers `enable` again. Between bursts the channel draws about 0.1 uA at 85 C. The electrodes may carry up to plus or minus 300 mV of DC offset, which the input capacitors block, and the fast-settle reset removes the offset's charge at every wake-up, so no long AC-coupling settling is seen after `ready`.
+
+## Block diagram
+
+```
+           10k    C1
+ eln ──/\/\──||──┬── C2, pseudo-resistor, settle switch ──┐
+                  └──[- ota]──────────────────────────────┴── vpre ──►[+ driver]──┬── out (ADC bus, 200 pF)
+                  ┌──[+    ]                                           [-       ]◄──┘
+ elp ──/\/\──||──┴── C2, pseudo-resistor, settle switch ── vmid
+           10k    C1
+ iref ──► bias ──► ib_ota, ib_drv            midrail ──► vmid
+ clk, rst_n, enable ──► sequencer ──► en, settle to the blocks, ready to the MCU
+```
+
+The preamplifier is a capacitive-feedback amplifier with C1 of 300 MIM unit cells and C2 of three, so its gain is set by a ratio of equal cells. Pseudo-resistors of ten series pfet pairs bias the OTA inputs and set the low band edge. The OTA is a cascoded current-mirror amplifier with a large pfet_01v8_lvt input pair. The mid-rail generator is a pair of res_high_po strings with a header, a footer and MIM decoupling. The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation (Chan and Chen, Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003), in unity gain, with a slew transistor and power-down clamps on every gate that drives the pin. Every bias current comes from the 2 uA reference `iref` through the bias block.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 V to 1.98 V, -20 C to 85 C |
+| `iref` | input | 2 uA reference current, from a source that does not load `vdd` |
+| `elp`, `eln` | input | electrode pair, each with up to 10 kOhm of source resistance and up to plus or minus 300 mV of DC offset |
+| `out` | output | to the shared ADC input, 200 pF, high impedance in power-down |
+| `clk` | input | 1 MHz clock |
+| `rst_n` | input | asynchronous reset, active low |
+| `enable` | input | wake request from firmware, asynchronous to `clk` |
+| `ready` | output | high while `out` is valid |
+
+`en` and `settle` run from the sequencer to the analog blocks and are not IP ports. The output rests at `vmid`, which is half of `vdd` within a few mV, so the ADC sees the signal as out minus `vmid` or against a reference that tracks `vdd`.
+
+## Operation
+
+### Power-down
+While `enable` is low, `en` is low and `settle` is high. Every block clamps its bias gates to the rails, the mid-rail strings are off, and the driver holds the gates of its output, feedforward and slew devices at their off rails. The pin then leaks less than 1 nA at any bus level between 0 V and `vdd`, so another driver may hold the bus.
+
+### Wake-up
+The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and releases every bias. `settle` stays high for `RESET_CYCLES` clocks. During that time the OTA is a follower of `vmid` and both input capacitors charge to the electrode offset through the fast-settle switches. `settle` then falls, the preamplifier returns to its gain of 100, and the small charge kick of the release decays with the preamplifier's upper band edge. `ready` rises `READY_CYCLES` clocks later.
+
+| Event after the rise of `enable` (1 MHz clock) | Time |
+|---|---|
+| `en` rises | 2 to 3 clocks, 2.5 us in the benches |
+| `settle` falls | `RESET_CYCLES` (30) clocks after `en`, 32.5 us |
+| `ready` rises | `READY_CYCLES` (14) clocks after `settle` falls, 46.5 us |
+| Output within 2 mV of its settled value | before `ready`, at every corner |
+
+Both counts are parameters of `rtl/sequencer.sv`. Settle needs more than 20 clocks on a slow pfet at -20 C and 1.62 V, where the fast-settle switch recharges C1 slowly after a full offset swing, and the kick of the release must decay to well under 2 mV before `ready`, so 30 and 14 keep both inside 50 us. The rising edge of `enable` may arrive at any time, because only the synchronizer sees it.
+
+### Disable and bus release
+A low `enable` clears the synchronizer and the state machine at once, without waiting for a clock, so `ready` and `en` fall within about 3 ns and the driver lets go of the bus. Another driver may take the bus as soon as `en` is low. In the burst bench it does so within 10 ns, through 10 kOhm, and the bus is read 50 us later. A disable of any length restarts the full sequence at the next rise of `enable`, and `rst_n` clears the sequencer in any state.
+
+## Electrical characteristics
+
+The figures below are from `signoff run signoff/mamey_lead.toml` of this release, at the three corners of the specification and at fs_hot, a crossing of its ranges that the configuration adds. The bias block, the mid-rail generator, the OTA and the preamplifier are simulated from their schematics with junction areas and estimated wire loads, and the driver from its extracted layout. Min and max are over the four corners, and typ is tt. Mismatch rows give the range of their samples.
+
+| Corner | Process | vdd | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| fs_hot | fs | 1.62 V | 85 C | low |
+
+| Parameter | Condition | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Midband gain | elp to out, 20 Hz, 200 pF | 39.891 | 39.927 | 39.934 | 39.4 to 40.6 | dB |
+| Gain in a burst | slope of a 1 mV ramp after `ready` | 39.872 | 39.927 | 39.933 | 39.4 to 40.6 | dB |
+| Low band edge fL | -3 dB, from the model bench's ac run | 0.029 | 0.034 | 0.487 | 0.5 at most | Hz |
+| High band edge fH | -3 dB, from the model bench's ac run | 42.4 | 49.9 | 54.7 | 5 at least | kHz |
+| Input noise | 0.5 Hz to 150 Hz, `.noise` with the junction noise added | 3.68 | 3.82 | 4.25 | 5 at most | uVrms |
+| Wake-up error | out at 50 us and at `ready` against 200 us, offsets of -0.3 V and +0.3 V | 0.107 | 0.128 | 0.201 | 2 at most | mV |
+| Wake-up error, 10 mismatch samples | ss_cold and ff_hot, both offsets | 0.083 | | 0.254 | 2 at most | mV |
+| Active supply current | tt | | 177.7 | | 300 at most | uA |
+| Power-down supply current | ff_hot, `iref` excluded | | | 0.105 | 0.5 at most | uA |
+| Bus error after power-down | another driver holds the bus at 0 V, then at `vdd`, through 10 kOhm | 0.0004 | 0.0009 | 0.0020 | 1 at most | mV |
+| CMRR | 50 Hz, 20 mismatch samples at tt | 89.4 | | 118.0 | 70 at least (stretch) | dB |
+| Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 6.2 | | none | mV |
+| Driver phase margin | unity gain into 200 pF | 78.8 | 79.9 | 81.3 | 55 at least | deg |
+| Driver phase margin, 10 mismatch samples | every corner | 78.0 | | 83.2 | 55 at least | deg |
+| Driver settling | 50 mV step to 0.1%, 200 pF | 1.27 | 1.32 | 1.39 | 2 at most | us |
+| Driver settling, 10 mismatch samples | every corner | 1.03 | | 1.89 | 2 at most | us |
+| Driver unity-gain bandwidth | 200 pF | 2.96 | 3.49 | 3.57 | 2 at least (stretch) | MHz |
+| Driver follower range | within 2 mV of its mid-rail error, ss_cold | 0.472 | | 1.156 | 0.61 to 1.01 covered | V |
+| Feedforward amplifier hysteresis | 10 mismatch samples at tt, ss_cold and ff_hot | 0.037 | | 0.050 | 1 at most | mV |
+| Preamplifier loop phase margin | worse of amplify and fast-settle | 107.0 | 107.0 | 110.5 | 60 at least | deg |
+| `ready` fall after `enable` falls | sequencer through d_cosim | 2.95 | 2.95 | 2.95 | 100 at most | ns |
+| `en` fall after `enable` falls | sequencer through d_cosim | 3.14 | 3.14 | 3.14 | 100 at most | ns |
+
+The bus error through 10 kOhm is at most 0.002 mV, so the pin carries at most 0.2 nA in power-down at either rail. A run of the burst bench outside CI with the other driver holding the bus at vdd/2 and then at vdd/4 read at most 0.0008 mV at tt, ss_cold, ff_hot and fs_hot (`signoff sim` of a copy of `benches/burst.sp`, schematic with the extracted driver).
+
+The noise of the clocked wake-up is not simulated, because ngspice's devices are silent in transient. The noise figure is from `.noise` in amplify mode with the reset open. BSIM4 in ngspice gives the junctions no noise, so the noise bench adds the shot and thermal noise of the junctions on the OTA inputs from its own operating point.
+
+`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. DRIVER_ALONE
+
+## Supply rejection and supply-step recovery
+
+`vmid` is a ladder from `vdd`, so `out` follows half of any supply change and its own rejection is about 5.8 dB. Read out against `vmid`, or with an ADC reference that tracks `vdd`, the channel rejects the supply as in the table below (`supply_rejection` and `supply_step`, stretch rows of the same run, schematic with the extracted driver). The supply step is 50 mV during a burst.
+
+| Figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Rejection of out minus `vmid`, 50 Hz (dB) | 53.7 | 54.4 | 58.6 | 43.8 |
+| Rejection of out minus `vmid`, 1 kHz (dB) | 39.7 | 34.3 | 40.5 | 38.4 |
+| Rejection of out, 50 Hz and 1 kHz (dB) | 5.8 | 5.7 | 5.9 | 5.7 |
+| out minus `vmid`, 10 us after the step (mV) | 1.04 | 2.18 | 0.83 | 0.79 |
+| out minus `vmid`, 30 us after the step (mV) | 0.10 | 0.08 | 0.08 | 0.26 |
+
+A supply step during a burst is therefore seen for about 30 us. Keep `vdd` quiet during a burst, or discard the samples of the following 30 us.
+
+## Channel model
+
+MODEL
+
+## Sequencer implementation
+
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). `make flow` runs it through the stock OpenROAD flow scripts on the sky130hd cells (`flow/config.mk`, `flow/sequencer.sdc`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, since the kit has none at 1.98 V. The `flow` bench of the channel configuration then times the routed design with OpenSTA, one corner at a time with its parasitics and a 5% derate, and counts the router's DRC and antenna violations. The figures below are from `signoff run signoff/mamey_lead.toml` of this release.
+
+| Figure | Value |
+|---|---|
+| Cells | 44 (10 flip-flops, 24 gates, 1 inverter, 4 clock buffers, 5 repair buffers) and 16 tap cells |
+| Cell area | 550.5 um2 in a 60 um by 60 um block, 37% utilization |
+| Routing and antenna violations | 0 |
+| Worst slack, slow corner | 0.572 ns (hold) |
+| Worst slack, fast corner | 0.104 ns (hold) |
+
+The clock period is 1 us, so setup never binds. `rst_n` and `enable` reach only the asynchronous clears, and their release is free of the clock because the synchronizer's first stage takes any metastability, so the constraints bound them to 10 ns and leave out their hold checks.
+
+The `logic` bench drives the channel model from the sequencer and checks `en`, `settle` and `ready` against the model's output: `ready` is high only while `out` is driven and within 2 mV of a reference model that stays awake, the counts are exact, a short disable drops `ready` and `en` within 100 ns and restarts the sequence, and `enable` and `rst_n` dropped in every state return it to power-down. It made 298 checks with 0 failures. A reset test in Icarus starts five sequencers from unknown state and found no unknown output after reset.
+
+## Area
+
+The driver is drawn in Magic and occupies 8588 um2. Its picture is `doc/driver_layout.png`, made by `make layout-png` from the GDS that `layout/driver.tcl` writes. The sequencer takes 60 um by 60 um as routed by the flow.
+
+The other blocks are not drawn. The capacitor arrays set their size: the unit cells alone cover 0.053 mm2 (618 MIM cells of 9 um by 9 um in the preamplifier and four of 25 um by 25 um in the mid-rail generator), before spacing and routing.
+
+## Views delivered
+
+| View | Files |
+|---|---|
+| Schematics and symbols | `xschem/bias.sch`, `midrail.sch`, `ota.sch`, `driver.sch`, each with its `.sym` |
+| SPICE | `spice/preamp.spice` (with `spice/preamp_caps.spice`, typed out by `spice/preamp_caps.py`), `spice/channel.spice`, `spice/sequencer.spice` (the sequencer through d_cosim) |
+| Layout | `layout/driver.tcl`, a Magic script that `make layout` runs to write `build/layout/driver.gds` |
+| Extracted netlist | `signoff run signoff/driver.toml` and `signoff extract signoff/driver.toml driver` build it from the layout into `build/` |
+| RTL | `rtl/sequencer.sv`, synthesisable SystemVerilog |
+| Sequencer layout | `flow/`, which runs the stock OpenROAD flow on sky130hd into `build/flow/` |
+| Model | `model/channel_model.sv`, with its parameter extraction in `model/model_bench.py` |
+
+No GDS, waveform or extraction output is delivered. Each is built from these sources.
+
+## Running the checks
+
+You need ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts, Yosys, Python 3, make, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds everything and runs the wake-up and burst benches at the typical corner |
+| `make test` | what CI runs: the build, every measurement test, the RTL and logic benches, and `signoff run` on both configurations |
+| `make sim BENCH=wakeup CORNER=ss_cold` | one bench at one corner |
+| `make model-flatness`, `make model-bursts` | the long records on the model |
+| `make crossings` | the shortest bench of each block at six crossings of the ranges |
+| `make flow` | the sequencer through the OpenROAD flow |
+| `make plots` | the curves below, from `signoff sim` runs of the benches |
+
+`signoff run` ends with its verdict, and only SIGNOFF PASS is signed off.
+
+## Curves
+
+The curves are drawn by `doc/plots.py` (`make plots`) from `signoff sim` runs of copies of the benches that also write their waveforms, on the schematic with the extracted driver.
+
+![Gain against frequency](plots/gain.png)
+
+Gain from the electrode pair to `out` at tt, ss_cold and ff_hot (`gain` bench). The shaded band is 0.5 Hz to 150 Hz.
+
+![Input noise density](plots/noise.png)
+
+Input-referred noise density from `.noise`, with the junction noise added, at the four corners (`noise` bench).
+
+![Wake-up at both offsets](plots/wakeup.png)
+
+Wake-up at tt with the electrode offset moved from the opposite extreme while the channel was off (`wakeup` bench). Top, `out`, `vmid`, `settle` and `ready`; bottom, `out` against its value 200 us after `enable`, with the 2 mV band shaded and the 50 us point marked. The output leaves the band at the release of `settle` and is back within 0.2 mV by `ready`.
+
+![Driver loop gain and step](plots/driver.png)
+
+Driver loop gain into 200 pF (left) and its response to a 50 mV step (right) at tt (`driver_loop` and `driver_step` benches).
+
+![Driver layout](driver_layout.png)
+
+The driver layout, with its common-centroid pairs, interdigitated loads and the Miller capacitor.
