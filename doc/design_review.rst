@@ -53,7 +53,7 @@ layout and the other blocks from their schematics.
        2.5 us at ss_cold. Since R9, one pfet_01v8_lvt (6/1) per input with
        its well on its side node, so it has no body effect, and a mid-rail of
        12 kOhm for C1 of 50 pF.
-     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.33 mV, and the wake-up error at most 0.17 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch is too weak: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``), listed in ``signoff/pending``.
+     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.33 mV, and the wake-up error at most 0.20 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch was too weak for a settle interval of 20 cycles: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``). With 30 settle cycles and 14 wait cycles it reads 0.17 mV at release and 0.46 mV of error (``signoff sim`` of ``wakeup`` at that crossing, extracted).
    * - R5
      - The driver's input range misses vmid plus or minus 0.2 V at ss_cold.
      - medium
@@ -81,7 +81,7 @@ layout and the other blocks from their schematics.
      - medium
      - Allow 12 us, and require ``vmid`` within 0.5 mV of its final value at
        release.
-     - ``wakeup`` prints ``vmid`` and its error at release. ``vmid`` is within 0.34 mV of its final value at release at tt, ss_cold and fs_hot, and 0.59 mV at ff_hot, against the plan's 0.5 mV. The ff_hot figure is the same at both offsets, so it is not the offset kick, and its cause has not been found. The wake-up error that the rule protects is 0.014 mV there (``signoff run``, extracted).
+     - ``wakeup`` prints ``vmid`` and its error at release. ``vmid`` is within 0.33 mV of its final value at release at tt, ss_cold and fs_hot, and 0.59 mV at ff_hot, against the plan's 0.5 mV. The ff_hot figure is the same at both offsets, so it is not the offset kick, and its cause has not been found. The wake-up error that the rule protects is 0.11 mV there (``signoff run``, extracted).
    * - C1
      - ngspice starts the transient with the electrode offset already stored
        on C1, so the runs at -0.3 V and 0.3 V repeat the 0 V run and the reset
@@ -89,7 +89,7 @@ layout and the other blocks from their schematics.
      - high
      - ``wakeup`` and ``burst`` start at the opposite offset extreme and step
        to the tested one while the channel is off, 2 us before ``enable``.
-     - ``wakeup`` at both offsets. Held for the plan. With the step, the first transistor cut failed at ss_cold and +0.3 V (67 mV), which led to the transmission-gate switch and faster mid-rail. Now at most 0.17 mV, and 0.28 mV over 10 mismatch samples at ss_cold (``signoff run``, extracted).
+     - ``wakeup`` at both offsets. Held for the plan. With the step, the first transistor cut failed at ss_cold and +0.3 V (67 mV), which led to the transmission-gate switch and faster mid-rail. Now at most 0.20 mV, and 0.25 mV over 10 mismatch samples at ss_cold (``signoff run``, extracted).
    * - C2
      - After a short disable, ``ready`` stays high and the driver stays on the
        bus for up to 3 us, because the low level of ``enable`` waits for the
@@ -113,7 +113,7 @@ layout and the other blocks from their schematics.
      - medium
      - ``wakeup`` prints the larger of the errors at the rise of ``ready`` and
        at 50 us.
-     - ``wakeup.error_mv``. Held for the plan. The error is at most 0.17 mV at ss_cold (``signoff run``, extracted), so ``READY_CYCLES`` stays at 20.
+     - ``wakeup.error_mv``. Held for the plan. The error was at most 0.17 mV with ``READY_CYCLES`` of 20. The settle interval later took 30 cycles for the sf crossing (R4), and ``READY_CYCLES`` became 14, which puts ``ready`` at 46.5 us. The error at ``ready`` is then at most 0.20 mV at ss_cold (``signoff run``, extracted).
    * - R9
      - ngspice's .noise leaves the junction currents at the OTA inputs silent.
        Counted, they moved the noise at ff_hot from 4.77 uV to about 9 uV.

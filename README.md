@@ -17,52 +17,57 @@ The output driver is a two-stage amplifier with gain-enhanced feedforward path c
 
 ## Results
 
-The figures below come from `signoff run signoff/mamey_lead.toml` in this cut. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. No figure comes from the model, which does not exist yet. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
+The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with the ports, the wake-up timing, the figures over the corners, the model and the main curves. The figures below come from `signoff run signoff/mamey_lead.toml` in this cut. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. The model rows compare the real-number model with those same netlists. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
 | Midband gain at 20 Hz (`gain.gain_db`) | 39.4 to 40.6 dB | 39.927 | 39.934 | 39.919 | 39.891 |
 | Input noise, 0.5 Hz to 150 Hz, junctions counted (`noise.vin_rms_uv`) | 5 uVrms at most | 3.82 | 3.68 | 4.14 | 4.25 |
-| Wake-up error, worse of 50 us and `ready`, both offsets (`wakeup.error_mv`) | 2 mV at most | 0.020 | 0.170 | 0.014 | 0.015 |
-| Wake-up error, 10 mismatch samples (`wakeup.error_mv`) | 2 mV at most, own | | 0.041 to 0.277 | 0.010 to 0.020 | |
+| Wake-up error, worse of 50 us and `ready`, both offsets (`wakeup.error_mv`) | 2 mV at most | 0.128 | 0.201 | 0.110 | 0.107 |
+| Wake-up error, 10 mismatch samples (`wakeup.error_mv`) | 2 mV at most, own | | 0.147 to 0.254 | 0.083 to 0.143 | |
 | Active supply current (`supply.active_ua`) | 300 uA at most, tt | 177.7 | | | |
 | Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
 | Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.927 | 39.933 | 39.921 | 39.872 |
 | Bus error after power-down (`burst.release_mv`) | 1 mV at most | 0.0009 | 0.0004 | 0.0020 | 0.0004 |
 | Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 79.9 | 81.3 | 79.0 | 78.8 |
-| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 78.4 to 81.2 | 79.4 to 83.2 | 78.0 to 79.8 | 78.0 to 79.7 |
+| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 78.0 to 83.2 over the four corners | | | |
 | Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.32 | 1.34 | 1.27 | 1.39 |
-| Driver settling, 10 mismatch samples | 2 us at most, own | 1.12 to 1.83 | 1.03 to 1.89 | 1.13 to 1.67 | 1.19 to 1.78 |
+| Driver settling, 10 mismatch samples | 2 us at most, own | 1.03 to 1.89 over the four corners | | | |
 | Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.49 | 3.57 | 3.20 | 2.96 |
 | Preamplifier loop phase margin (`preamp_loop.phase_margin_deg`) | 60 deg at least | 107.0 | 110.5 | 107.5 | 109.3 |
-| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.041 to 0.047 | 0.037 to 0.044 | 0.045 to 0.050 | |
+| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.037 to 0.050 over tt, ss_cold and ff_hot | | | |
 | CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 89.4 to 118.0 | | | |
 | Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.2 | | | |
+| Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | MODEL_TT | MODEL_SS | MODEL_FF | MODEL_FS |
+| Low band edge from the model bench (`model.fl_hz`) | 0.5 Hz at most, own | 0.034 | 0.029 | 0.451 | 0.487 |
+| High band edge from the model bench (`model.fh_hz`) | 5 kHz at least, own | 49.9 kHz | 42.4 kHz | 54.7 kHz | 52.1 kHz |
 | `ready` after `enable` falls in a short disable (`sequencer_cosim.ready_fall_ns`) | 100 ns at most, own | 2.95 | 2.95 | 2.95 | 2.95 |
 | Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.472 to 1.156 | | |
 | Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.7 and 39.7 dB | 54.4 and 34.3 dB | 58.6 and 40.5 dB | 43.8 and 38.4 dB |
 | Out minus vmid after a 50 mV supply step, 10 us and 30 us later (`supply_step`) | none, stretch | 1.04 and 0.10 mV | 2.18 and 0.08 mV | 0.83 and 0.08 mV | 0.79 and 0.26 mV |
 
+The sequencer's rows run once, with no process corner. The logic bench around the model made 298 checks with no failure, the reset test in Icarus found no unknown output, and the sequencer routed by the stock OpenROAD flow on sky130hd has no routing or antenna violation and a worst slack of 0.572 ns at the slow corner and 0.104 ns at the fast corner, both with a 5% derate.
+
 `out` itself follows half of any supply change through `vmid`, so its own rejection is about 5.8 dB at every corner. The ADC sees the difference only where its reference tracks the supply.
 
 The noise figure comes from `.noise` in amplify mode with the fast-settle reset open. BSIM4 in ngspice gives the junctions no noise, so the `noise` bench adds a noise-only current at each OTA input: 2qI for the junction current and 4kT times the conductance of the switch junction, both read from the operating point less the gmin that ngspice adds, and 4kT times the conductance of a pseudo-resistor replica biased at the same node voltages. ngspice's devices are silent in transient, so the noise of the clocked wake-up is not simulated.
 
-`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and a phase margin of 78.8 deg to 81.2 deg over the four corners with a bench reference in place of the bias block. It ends SIGNOFF PASS.
+`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and its phase margin over the four corners with a bench reference in place of the bias block. In this cut it read 79.85, 81.25, 78.99 and 78.78 deg at tt, ss_cold, ff_hot and fs_hot, its layout covers 8588 um2, and it ends SIGNOFF PASS.
 
-The model agreement, the logic bench and the sequencer's flow rows have no bench yet and stand in `signoff/pending`, which `make test` prints. So does the one crossing that misses: the wake-up at sf, -20 C and 1.62 V with -0.3 V of offset reads 5.8 mV (`make crossings`).
+Four planted faults are caught: a bias clamp of the wrong polarity by the gain row, a missing diode via in the driver layout by LVS, a pseudo-resistor chain wired short by the model's low band edge, and a lost synchronizer stage by the logic bench. `signoff/pending`, which `make test` prints, lists what is still open.
 
 ## Commands
 
-You need a machine with ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, Python 3, make and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off tool `signoff`.
+You need a machine with ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with its flow scripts in `$FLOW_HOME`, Yosys, Python 3, make and the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off tool `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists, the driver layout and the sequencer, then runs the wake-up and burst benches at the typical corner and prints their figures |
-| `make test` | What CI runs: the build, the check of the generated MIM arrays, the sequencer testbench, the measure cases, `signoff run signoff/mamey_lead.toml` and `signoff run signoff/driver.toml` |
+| `make` | Builds the netlists, the driver layout, the sequencer and the model, then runs the wake-up and burst benches at the typical corner and prints their figures |
+| `make test` | What CI runs: the build, the check of the generated MIM arrays, the sequencer and logic benches, the measurement tests, `signoff run signoff/mamey_lead.toml` and `signoff run signoff/driver.toml` |
 
 `signoff` is the project's sign-off tool, and the project needs it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and `make test` passes on it. SIGNOFF FAIL and SIGNOFF ERROR fail the build.
 
-Further targets are `make sim BENCH=wakeup CORNER=ss_cold` (one bench at one corner), `make driver-range` (the driver follower swept from 0.3 V to 1.5 V at ss_cold), `make sequencer-check` (the sequencer alone through d_cosim at every corner), `make gmin-check` (gain and noise with gmin a decade above and below the configuration's), `make crossings` (the shortest bench of each block at six crossings of the supply, temperature and process ranges) and `make layout-png` (the picture of the driver layout, which needs `$PYTHON_EXE` with the klayout module). Their results are recorded in `doc/design_notes.md`.
+Further targets are `make sim BENCH=wakeup CORNER=ss_cold` (one bench at one corner), `make driver-range` (the driver follower swept from 0.3 V to 1.5 V at ss_cold), `make sequencer-check` (the sequencer alone through d_cosim at every corner), `make gmin-check` (gain and noise with gmin a decade above and below the configuration's), `make crossings` (the shortest bench of each block at six crossings of the supply, temperature and process ranges), `make flow` (the sequencer through the OpenROAD flow), `make model-flatness` and `make model-bursts` (long records on the model), `make layout-png` (the picture of the driver layout, which needs `$PYTHON_EXE` with the klayout module) and `make plots` (the datasheet's curves, with matplotlib from PyPI in `build/venv`). Their results are recorded in `doc/design_notes.md`, `doc/model_records.md` and the datasheet.
 
 ## Ports
 

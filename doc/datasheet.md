@@ -94,7 +94,7 @@ The bus error through 10 kOhm is at most 0.002 mV, so the pin carries at most 0.
 
 The noise of the clocked wake-up is not simulated, because ngspice's devices are silent in transient. The noise figure is from `.noise` in amplify mode with the reset open. BSIM4 in ngspice gives the junctions no noise, so the noise bench adds the shot and thermal noise of the junctions on the OTA inputs from its own operating point.
 
-`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. DRIVER_ALONE
+`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. In this release the margin read 79.85 deg at tt, 81.25 deg at ss_cold, 78.99 deg at ff_hot and 78.78 deg at fs_hot, and the run ends SIGNOFF PASS.
 
 ## Supply rejection and supply-step recovery
 
