@@ -106,6 +106,13 @@ def decay_time_constant(times, values, start, stop, final):
     return (stop - start) / math.log(first / second)
 
 
+def exponential_tail(times, values, start, stop, final, origin):
+    # Time constant of an exponential tail and its amplitude taken back to an earlier time
+    # Returns the time constant and the departure from the final value at origin.
+    tau = decay_time_constant(times, values, start, stop, final)
+    return tau, (value_at(times, values, start) - final) * math.exp((start - origin) / tau)
+
+
 def slew_rate(times, values, after, low, high):
     # Slope between two levels, with the sign of the edge
     # low and high are the levels in the order that the edge passes them.
@@ -166,15 +173,69 @@ def wakeup_time(times, values, enable_time, final_time, band):
     return entered - enable_time, crossings
 
 
+def release_settling_time(times, values, settle, settle_level, final_time, band):
+    # Time from the fall of settle until the output stays within the band of its final value
+    # The output is already inside the band before the release and leaves it
+    # on the kick, so the crossings are counted from the peak of the kick.
+    # Returns the time and the number of band-edge crossings after that peak.
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    if len(settle) != len(times):
+        raise MeasureError("settle and the output have different lengths")
+    try:
+        release = crossing(times, settle, settle_level, times[0], -1)
+    except MeasureError:
+        raise MeasureError("settle does not fall") from None
+    try:
+        again = crossing(times, settle, settle_level, release, 1)
+    except MeasureError:
+        again = None
+    if again is not None and again < final_time:
+        raise MeasureError(f"settle rises again at {again:g} after its fall")
+    final = value_at(times, values, final_time)
+
+    # Peak of the kick after the release
+    window = [(time, value - final) for time, value in zip(times, values) if release <= time <= final_time]
+    if not window:
+        raise MeasureError("no samples between the release and the final time")
+    peak_time, peak_error = max(window, key=lambda row: abs(row[1]))
+    if abs(peak_error) < band:
+        raise MeasureError("output does not leave the band after the release")
+
+    # Crossings of the band edge after the peak, with the last entry interpolated
+    entered = None
+    crossings = 0
+    inside = False
+    previous_time, previous_error = peak_time, peak_error
+    for time, error in window:
+        if time <= peak_time:
+            continue
+        now_inside = abs(error) < band
+        if now_inside != inside:
+            crossings += 1
+            if now_inside:
+                edge = band if previous_error > 0 else -band
+                share = (edge - previous_error) / (error - previous_error) if error != previous_error else 1.0
+                entered = previous_time + share * (time - previous_time)
+            else:
+                entered = None
+            inside = now_inside
+        previous_time, previous_error = time, error
+    if entered is None or entered > final_time - SETTLED_SPAN:
+        raise MeasureError(f"output does not stay within {band:g} of its final value "
+                           f"for the last {SETTLED_SPAN * 1e6:g} us")
+    return entered - release, crossings
+
+
 def worst_error_pct(pairs):
-    # Worst relative error of the model's wake-up time over the offsets
-    # pairs maps each offset to its model and transistor wake-up times.
+    # Worst relative error of a model time over the offsets
+    # pairs maps each offset to its model and transistor times.
     if not pairs:
-        raise MeasureError("no wake-up times to compare")
+        raise MeasureError("no times to compare")
     errors = {}
     for label, (model, transistor) in pairs.items():
         if transistor <= 0:
-            raise MeasureError(f"transistor wake-up time at {label} is not positive")
+            raise MeasureError(f"transistor time at {label} is not positive")
         errors[label] = 100 * abs(model - transistor) / transistor
     return max(errors.values()), errors
 

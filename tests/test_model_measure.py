@@ -39,6 +39,12 @@ def synthesize(signal):
                 decay = math.exp(-(time - signal["start"]) / signal["tau"])
                 values.append(signal["final"] + (signal["initial"] - signal["final"]) * decay)
         return times, values
+    if kind == "kick":
+        times = grid(0.0, signal["stop"], [signal["start"]])
+        values = [signal["level"] if time < signal["start"] else
+                  signal["level"] + signal["amplitude"] * math.exp(-(time - signal["start"]) / signal["tau"])
+                  for time in times]
+        return times, values
     if kind == "sine":
         step = signal.get("step", STEP)
         count = int(round(signal["stop"] / step))
@@ -65,7 +71,14 @@ def run_measure(case):
                 for pairs in case["cases"]]
     times, values = synthesize(case["signal"])
     function = getattr(measure, name)
-    result = function(times, values, **case["arguments"])
+    arguments = dict(case["arguments"])
+
+    # The sequencer's settle on the same time grid
+    if "settle" in case:
+        corners = case["settle"]
+        arguments["settle"] = [measure.value_at([t for t, _ in corners], [v for _, v in corners], time)
+                               for time in times]
+    result = function(times, values, **arguments)
     return list(result) if isinstance(result, tuple) else [result]
 
 
@@ -102,15 +115,27 @@ def check_bad_file(path, columns):
     return ["was read without an error"], ""
 
 
+def check_bad_release_file(path):
+    # A release waveform that is missing, garbled or without a fall of settle must fail
+    try:
+        wave = measure.read_waveforms(path, ["time", "out", "settle"])
+        result = measure.release_settling_time(wave["time"], wave["out"], wave["settle"], 0.9, 205e-6, 2e-3)
+    except measure.MeasureError as error:
+        return [], f"failed as expected ({error})"
+    return [f"gave {result}, expected a failure"], ""
+
+
 def main():
     cases = sorted(CASES.glob("model_*.json"))
     bad_files = sorted(CASES.glob("model_wave_*.txt")) + [CASES / "model_wave_missing.txt"]
+    bad_release_files = sorted(CASES.glob("model_release_wave_*.txt")) + [CASES / "model_release_wave_missing.txt"]
     if not cases:
         print("no model measure cases found")
         return 1
     passed = failed = 0
     checks = [(path, lambda path=path: check_case(path)) for path in cases]
     checks += [(path, lambda path=path: check_bad_file(path, ["time", "out"])) for path in bad_files]
+    checks += [(path, lambda path=path: check_bad_release_file(path)) for path in bad_release_files]
     for path, check in checks:
         problems, note = check()
         if problems:
