@@ -21,12 +21,12 @@ module channel_model (
   // Parameters and their defaults
   // The defaults are the parameter file of the tt run of model/model_bench.py
   // recorded in doc/model_records.md, which lists the names and meanings.
-  localparam int COUNT = 22;
+  localparam int COUNT = 23;
   string names[COUNT] = '{
       "gain_midband", "fl_hz", "fh_hz", "out_offset_v",
       "vmid_ratio", "vmid_tau_s", "vmid_off_v", "vmid_off_tau_s",
       "preamp_off_v", "preamp_slew_v_per_s", "preamp_low_v", "settle_tau_s",
-      "settle_slew_v_per_s", "release_kick_v",
+      "settle_slew_v_per_s", "release_kick_v", "release_tau_s",
       "driver_delay_s", "driver_slew_v_per_s", "driver_tau_s", "driver_low_v",
       "idd_off_a", "idd_settle_a", "idd_amp_a", "out_leak_a"
   };
@@ -34,15 +34,15 @@ module channel_model (
       99.1439, 0.0338581, 49877.8, -0.000163515,
       0.499296, 9.90385e-08, 0.335973, 0.151701,
       1.79672, 446524, 0, 1.50713e-06,
-      100134, 0.0125784, 6.29092e-07, 2.51768e+06,
-      1.14344e-07, 0.0367037, 5.93224e-10, 0.000177725,
-      0.000177731, 4.03454e-11
+      100134, 0.0101365, 3.18947e-06, 6.29092e-07,
+      2.51768e+06, 1.14344e-07, 0.0367037, 5.93224e-10,
+      0.000177725, 0.000177731, 4.03454e-11
   };
 
   real gain_midband, fl_hz, fh_hz, out_offset_v;
   real vmid_ratio, vmid_tau_s, vmid_off_v, vmid_off_tau_s;
   real preamp_off_v, preamp_slew_v_per_s, preamp_low_v, settle_tau_s;
-  real settle_slew_v_per_s, release_kick_v;
+  real settle_slew_v_per_s, release_kick_v, release_tau_s;
   real driver_delay_s, driver_slew_v_per_s, driver_tau_s, driver_low_v;
   real idd_off_a, idd_settle_a, idd_amp_a, out_leak_a;
 
@@ -102,14 +102,15 @@ module channel_model (
     settle_tau_s = values[11];
     settle_slew_v_per_s = values[12];
     release_kick_v = values[13];
-    driver_delay_s = values[14];
-    driver_slew_v_per_s = values[15];
-    driver_tau_s = values[16];
-    driver_low_v = values[17];
-    idd_off_a = values[18];
-    idd_settle_a = values[19];
-    idd_amp_a = values[20];
-    out_leak_a = values[21];
+    release_tau_s = values[14];
+    driver_delay_s = values[15];
+    driver_slew_v_per_s = values[16];
+    driver_tau_s = values[17];
+    driver_low_v = values[18];
+    idd_off_a = values[19];
+    idd_settle_a = values[20];
+    idd_amp_a = values[21];
+    out_leak_a = values[22];
     for (int i = 0; i < COUNT; i++)
       if (values[i] <= 0.0 && names[i] != "out_offset_v" && names[i] != "release_kick_v"
           && names[i] != "preamp_low_v" && names[i] != "driver_low_v"
@@ -130,8 +131,8 @@ module channel_model (
 
   // State
   // stored is the differential voltage held on C1, deviation the preamplifier
-  // output less vmid in amplify mode.
-  real stored, deviation, vpre, last_time, enabled_at;
+  // output less vmid in amplify mode, kick the part of it left by the release.
+  real stored, deviation, kick, vpre, last_time, enabled_at;
   logic was_enabled, was_settling;
 
   // Advance every state by dt seconds
@@ -166,6 +167,7 @@ module channel_model (
     if (!on) begin
       vpre = vpre + (preamp_off_v - vpre) * approach(dt, vmid_off_tau_s);
       deviation = 0.0;
+      kick = 0.0;
     end else if (settling) begin
       // The follower loop opens while its input is under preamp_low_v, because
       // the inverting side's switch stops conducting near ground.
@@ -174,10 +176,12 @@ module channel_model (
       step = preamp_slew_v_per_s * dt;
       vpre = vpre + clamp(change, -step, step);
       deviation = vpre - vmid;
+      kick = 0.0;
     end else begin
       target = gain_midband * (difference - stored);
       deviation = deviation + (target - deviation) * approach(dt, tau_high);
-      vpre = clamp(vmid + deviation, 0.0, vdd);
+      kick = kick * (1.0 - approach(dt, release_tau_s));
+      vpre = clamp(vmid + deviation + kick, 0.0, vdd);
     end
 
     // Output driver into the bus
@@ -202,8 +206,11 @@ module channel_model (
   endfunction
 
   // Release kick of the fast-settle switches
+  // The kick decays with its own time constant, read from the transistor
+  // tail, and the signal path keeps its band edge.
   task automatic kick_at_release();
-    deviation = vpre - vmid + release_kick_v;
+    deviation = vpre - vmid;
+    kick = release_kick_v;
   endtask
 
   // Start in power-down with the inputs settled
@@ -218,6 +225,7 @@ module channel_model (
     #0;
     stored = elp - eln;
     deviation = 0.0;
+    kick = 0.0;
     last_time = 0.0;
     enabled_at = 0.0;
     was_enabled = 1'b0;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model parameters from block benches, and the wake-up of model and transistors"""
+"""Model parameters from block benches, and the wake-up and release settling of model and transistors"""
 import os
 import pathlib
 import subprocess
@@ -20,6 +20,12 @@ OFFSETS = [("neg", -0.3), ("pos", 0.3)]
 # (0.80 V at ss_cold), so the edge is crossed once.
 WAKEUP_BAND = 0.7
 
+# Fall of settle in the settle block bench
+RELEASE_TIME = 45e-6
+
+# Release settling band, the wake-up accuracy of the specification
+RELEASE_BAND = 2e-3
+
 # vpre under this level with its input well above it marks an open follower loop
 OPEN_LOOP_LEVEL = 0.1
 
@@ -31,7 +37,7 @@ PARAMETERS = [
     "gain_midband", "fl_hz", "fh_hz", "out_offset_v",
     "vmid_ratio", "vmid_tau_s", "vmid_off_v", "vmid_off_tau_s",
     "preamp_off_v", "preamp_slew_v_per_s", "preamp_low_v", "settle_tau_s",
-    "settle_slew_v_per_s", "release_kick_v",
+    "settle_slew_v_per_s", "release_kick_v", "release_tau_s",
     "driver_delay_s", "driver_slew_v_per_s", "driver_tau_s", "driver_low_v",
     "idd_off_a", "idd_settle_a", "idd_amp_a", "out_leak_a",
 ]
@@ -256,9 +262,17 @@ let idd = -vdd#branch
         closed = measure.crossing(time, gap, -0.05, opened[0], 1)
         preamp_low = measure.value_at(time, inp, closed)
 
-    # Kick at release
-    resting = measure.average(time, vpre, 44.5e-6, 45e-6)
-    kick = measure.peak_deviation(time, vpre, 45e-6, 46e-6, resting)
+    # Kick at release, as the tail of vpre taken back to the release
+    # The first 0.5 us after the release hold a faster spike that the driver
+    # filters out, so the tail is fitted from 1 us to 5 us after it. The kick
+    # is the tail's start above the fast-settle level, because at ss_cold the
+    # input still holds part of the large step, which the model's own C1
+    # state carries.
+    resting = measure.average(time, vpre, RELEASE_TIME - 0.5e-6, RELEASE_TIME)
+    settled = measure.average(time, vpre, RELEASE_TIME + 45e-6, RELEASE_TIME + 54e-6)
+    release_tau, tail = measure.exponential_tail(time, vpre, RELEASE_TIME + 1e-6, RELEASE_TIME + 5e-6,
+                                                 settled, RELEASE_TIME)
+    kick = settled + tail - resting
 
     return {
         "vmid_ratio": vmid_final / vdd,
@@ -268,6 +282,7 @@ let idd = -vdd#branch
         "settle_tau_s": settle_tau,
         "settle_slew_v_per_s": abs(settle_slew),
         "release_kick_v": kick,
+        "release_tau_s": release_tau,
         "driver_delay_s": max(driver_delay, 0.0),
         "driver_slew_v_per_s": driver_slew,
         "driver_tau_s": driver_tau,
@@ -345,15 +360,15 @@ vother_ctrl ctrl 0 pwl(0 1 5u 1 5.01u 0)
 xother out 0 ctrl other_driver
 
 .control
-save out
+save out settle
 tran 20n 206u 0 50n
-""" + write_data(f"spice_{label}.txt", ["v(out)"]) + """
+""" + write_data(f"spice_{label}.txt", ["v(out)", "v(settle)"]) + """
 .endc
 .end
 """
     run_spice(work, f"spice_wakeup_{label}", deck)
-    wave = measure.read_waveforms(work / f"spice_{label}.txt", ["time", "v(out)"])
-    return wave["time"], wave["v(out)"]
+    wave = measure.read_waveforms(work / f"spice_{label}.txt", ["time", "v(out)", "v(settle)"])
+    return wave["time"], wave["v(out)"], wave["v(settle)"]
 
 
 def compile_model(work):
@@ -382,8 +397,8 @@ def model_wakeup(work, label, offset, vdd, parameters):
     (work / f"model_{label}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model wake-up {label} failed (see {work}/model_{label}.log)")
-    wave = measure.read_waveforms(wave_file, ["time", "out"])
-    return wave["time"], wave["out"]
+    wave = measure.read_waveforms(wave_file, ["time", "out", "settle"])
+    return wave["time"], wave["out"], wave["settle"]
 
 
 def main():
@@ -404,22 +419,42 @@ def main():
         (work / "sequencer.spice").write_text(sequencer_deck())
         compile_model(work)
         pairs = {}
+        releases = {}
+        unsettled = []
         for label, offset in OFFSETS:
             runs = {
                 "model": model_wakeup(work, label, offset, vdd, path),
                 "spice": spice_wakeup(work, label, offset),
             }
             times = {}
-            for kind, (time, out) in runs.items():
+            settling = {}
+            for kind, (time, out, settle) in runs.items():
                 wake, crossings = measure.wakeup_time(time, out, ENABLE_TIME, FINAL_TIME, WAKEUP_BAND)
                 times[kind] = wake
                 print(f"wakeup_{kind}_us_{label} = {wake * 1e6:.4f}")
                 print(f"crossings_{kind}_{label} = {crossings}")
+
+                # Release settling from the fall of settle, with the model's settle in logic levels
+                level = 0.5 if kind == "model" else vdd / 2
+                release, crossings = measure.release_settling_time(time, out, settle, level, FINAL_TIME,
+                                                                   RELEASE_BAND)
+                settling[kind] = release
+                print(f"release_{kind}_us_{label} = {release * 1e6:.4f}")
+                print(f"release_crossings_{kind}_{label} = {crossings}")
+                if crossings != 1:
+                    unsettled.append(f"{kind} {label} crosses the release band {crossings} times")
             pairs[label] = (times["model"], times["spice"])
+            releases[label] = (settling["model"], settling["spice"])
         worst, errors = measure.worst_error_pct(pairs)
         for label, error in errors.items():
             print(f"wakeup_error_pct_{label} = {error:.3f}")
         print(f"wakeup_error_pct = {worst:.3f}")
+        worst, errors = measure.worst_error_pct(releases)
+        for label, error in errors.items():
+            print(f"release_error_pct_{label} = {error:.3f}")
+        print(f"release_error_pct = {worst:.3f}")
+        if unsettled:
+            raise BenchError("; ".join(unsettled))
     except (BenchError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

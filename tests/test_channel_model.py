@@ -50,6 +50,26 @@ def known_wakeup():
     return problems, f"out {final:.5f} V, wake-up {wake * 1e6:.3f} us, {crossings} crossing"
 
 
+def known_release():
+    # A 10 mV kick decaying with 3 us behind a driver lag of 0.2 us reaches 2 mV
+    # after 3 us ln(5 x 3 / 2.8) = 5.035 us.
+    code, log, waveform = run_model(CASES / "model_params_known.txt", "known_release")
+    if code != 0:
+        return [f"vvp exited with {code}: {log.strip()[-200:]}"], ""
+    try:
+        wave = measure.read_waveforms(waveform, ["time", "out", "settle"])
+        release, crossings = measure.release_settling_time(wave["time"], wave["out"], wave["settle"], 0.5,
+                                                           205e-6, 2e-3)
+    except measure.MeasureError as error:
+        return [f"release settling failed: {error}"], ""
+    problems = []
+    if abs(release - 5.035e-6) > 0.02e-6:
+        problems.append(f"release settling {release * 1e6:.3f} us, expected 5.035 +- 0.02")
+    if crossings != 1:
+        problems.append(f"{crossings} crossings of the 2 mV band, expected 1")
+    return problems, f"release settling {release * 1e6:.3f} us, {crossings} crossing"
+
+
 def main():
     if not VVP.is_file():
         print(f"FAIL {VVP} is missing; run make model")
@@ -57,9 +77,10 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     checks = [
         ("known parameters", known_wakeup),
+        ("known release", known_release),
         ("missing file", lambda: expect_failure(CASES / "model_params_missing.txt", "missing")),
     ]
-    for name in ["garbled", "truncated", "two_values", "unknown"]:
+    for name in ["garbled", "truncated", "two_values", "unknown", "no_release_tau"]:
         path = CASES / f"model_params_{name}.txt"
         checks.append((f"{name} file", lambda path=path, name=name: expect_failure(path, name)))
     passed = failed = 0

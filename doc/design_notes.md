@@ -313,7 +313,10 @@ The band is this wide because the transistor output overshoots at every corner. 
 | fs_hot, -0.3 V | 371 mV | 1 | 5 | 5 | 3 |
 | fs_hot, +0.3 V | 398 mV | 1 | 5 | 5 | 3 |
 
-The band of 0.7 V is the narrowest round value that stays clear of the largest overshoot, and it is under the lowest final output (0.80 V at ss_cold), so every waveform starts outside it. The bench prints the crossings of each waveform (`crossings_model_neg` and so on) and exits with an error when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us. Note that with this band the figure measures the start of the channel (the sequencer's 2.5 us to `en`, the bias and driver start and the slew of the bus), and at ss_cold with -0.3 V the time during which the follower loop is open. The settling to 2 mV is judged by the `wakeup` bench, not by this figure.
+The band of 0.7 V is the narrowest round value that stays clear of the largest overshoot, and it is under the lowest final output (0.80 V at ss_cold), so every waveform starts outside it. The bench prints the crossings of each waveform (`crossings_model_neg` and so on) and exits with an error when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us. Note that with this band the figure measures the start of the channel (the sequencer's 2.5 us to `en`, the bias and driver start and the slew of the bus), and at ss_cold with -0.3 V the time during which the follower loop is open. The settling to 2 mV is judged by the `wakeup` bench, and the model's settling by the release settling time below.
+
+### Release settling time
+The bench also compares model and transistors on the settling after the fast-settle release, in the same two wake-up runs. The release settling time is the time from the fall of `settle` until `out` stays within 2 mV of its own value 200 us after `enable`, the wake-up accuracy of the specification. With RESET_CYCLES of 30 and READY_CYCLES of 14 in `rtl/sequencer.sv`, `settle` falls 32.5 us and `ready` rises 46.5 us after `enable`. The fall of `settle` is taken at half its swing from the sequencer waveform of each run, and the bench fails when either run lacks it. Before the release the output is already inside the band, and it leaves the band on the kick of the fast-settle switches. `model/measure.py` therefore counts the crossings of the band edge from the peak of the kick, with the same function for both waveforms. The bench prints them (`release_crossings_model_neg` and so on) and fails unless each is exactly one. `release_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor.
 
 ### Input capacitors recharge at a limited rate
 The first model recharged C1 with one time constant, taken at 63% of the recovery from a 0.6 V electrode step in fast-settle. At ss_cold that gave 4.6 us, which by the model's equations leaves about 8 mV on the input at release (0.6 V times e to the -20/4.6), and the model's output went to ground after release. The bench then stopped with "output is inside the band at enable" (`signoff sim` of the development copy at ss_cold). The transistor recovery is rate-limited for a large step (0.061 V/us at ss_cold, the current of the lvt pfet switch into 50 pF) and exponential near the end. The model now limits the rate of C1's charge to `settle_slew_v_per_s` and takes `settle_tau_s` from the tail, between 10% and 3.7% of the step.
@@ -329,3 +332,10 @@ The model's first step ran in amplify mode while the sequencer's outputs were st
 
 ### vmid holds in power-down
 At ff_hot `vmid` did not move toward its power-down level in the 140 us after `en` fell (it held 0.988 V), so the exponential fit of its collapse had no decay to measure and the bench stopped. Where the node does not move toward its power-down level, the bench now sets `vmid_off_tau_s` to 1 s and prints it. The wake-up comparison starts from power-down at time 0 and does not depend on this parameter.
+
+### Release kick read at its spike
+The model first took `release_kick_v` as the peak of vpre in the 1 us after the release in its `settle` bench and let it decay with 1/(2 pi `fh_hz`). At fs_hot the release settling then read 5.81 us on the model against 5.05 us on the transistors, 15.0% apart (first `signoff sim` run of the comparison, extracted driver). The transistor vpre holds a faster spike for about 0.5 us after the release, which the driver does not pass to `out`, and then decays with 3.05 us. Taken back to the release, that tail starts 10.4 mV from its final value, whereas the peak read 12.9 mV. The bench now fits the tail of vpre from 1 us to 5 us after the release and takes `release_tau_s` and `release_kick_v` from the fit. The model lets the kick decay with `release_tau_s` apart from the signal path. At fs_hot the tail time constant is close to 1/(2 pi `fh_hz`) (3.05 us against 3.06 us), so most of the gain came from the kick, and `release_error_pct` fell to 2.1% at fs_hot.
+
+### Kick taken against the amplify level
+The first fit measured the kick from the final amplify-mode value of vpre. At ss_cold the `settle` bench releases 19 us after the end of its 0.6 V step, while the input capacitors are still recharging, and after the release the preamplifier multiplies that residue by its gain. vpre thus rests 50.4 mV under its final value before the release, the fit read `release_kick_v` as -42.5 mV, and the model's release settling read 11.48 us against 5.02 us on the transistors (128.8%, `signoff sim` at ss_cold). The model carries this residue in its own C1 state, so the kick is now the start of the fitted tail above the mean of vpre in the 0.5 us before the release, which is 8.0 mV at ss_cold. With it `release_error_pct` is 13.2% at ss_cold and at most 1.02% at the other corners (runs recorded in Channel model, section Release settling against the transistors). At ss_cold the model's two offsets differ in the opposite sense to those of the transistors, and the model's C1 charge at the release has not been compared with the transistors.
+

@@ -14,7 +14,7 @@ Every state moves by an exact first-order step toward its target, some of them w
 | `out` | holds its charge on 200 pF, changed by `out_leak_a`, `out_driven` low | after `driver_delay_s`, follows the preamplifier output plus `out_offset_v` with `driver_tau_s`, at most `driver_slew_v_per_s`, and goes to ground while that output is under `driver_low_v` | as in fast-settle |
 | `idd` | `idd_off_a` | `idd_settle_a` | `idd_amp_a` |
 
-The follower time constant in fast-settle is 1/(2 pi `fh_hz` `gain_midband`). At the fall of `settle` the preamplifier output jumps by `release_kick_v` and then decays with 1/(2 pi `fh_hz`). `idd_settle_a` and `idd_amp_a` scale with `iref` over 2 uA. Unknown `en` and `settle` count as power-down and fast-settle.
+The follower time constant in fast-settle is 1/(2 pi `fh_hz` `gain_midband`). At the fall of `settle` the preamplifier output jumps by `release_kick_v`. This kick decays with `release_tau_s` on its own, while the signal path keeps 1/(2 pi `fh_hz`). `idd_settle_a` and `idd_amp_a` scale with `iref` over 2 uA. Unknown `en` and `settle` count as power-down and fast-settle.
 
 ## Parameters
 
@@ -26,7 +26,7 @@ You give the parameters with `+model_params=FILE`, one `name value` line each, w
 |---|---|---|
 | `amplify_ac` | the channel with `en` high and `settle` low, `op` and `ac` from 0.1 mHz to 1 MHz | `gain_midband` (vpre at 20 Hz), `fl_hz` and `fh_hz` (-3 dB), `out_offset_v` (out minus vpre) |
 | `power_down` | the channel off for 20 us, on for 40 us, then off, with the bus held at 0 V by a source | `vmid_off_v` and `preamp_off_v` (at 19 us), `idd_off_a` (10 us to 19 us), `vmid_off_tau_s` (from 100 us and 199 us, 1 s where `vmid` holds), `out_leak_a` (180 us to 199 us) |
-| `settle` | the channel with `en` rising at 5 us, the bus held at 0 V until then, a 10 mV electrode step at 15 us, a 0.6 V step from 25 us to 26 us, `settle` falling at 45 us | `vmid_ratio`, `vmid_tau_s` (63% point), `driver_slew_v_per_s` (20% to 60% of `vmid`), `driver_delay_s`, `driver_tau_s` (lag of out behind vpre after the 10 mV step, to 1/e), `preamp_slew_v_per_s` (25% to 75% of the fall of vpre), `settle_slew_v_per_s` (80% to 50% of the input recovery), `settle_tau_s` (10% to 3.7%), `preamp_low_v` (input at which an open follower loop closes), `release_kick_v` (peak of vpre in the 1 us after release), `idd_settle_a` and `idd_amp_a` |
+| `settle` | the channel with `en` rising at 5 us, the bus held at 0 V until then, a 10 mV electrode step at 15 us, a 0.6 V step from 25 us to 26 us, `settle` falling at 45 us | `vmid_ratio`, `vmid_tau_s` (63% point), `driver_slew_v_per_s` (20% to 60% of `vmid`), `driver_delay_s`, `driver_tau_s` (lag of out behind vpre after the 10 mV step, to 1/e), `preamp_slew_v_per_s` (25% to 75% of the fall of vpre), `settle_slew_v_per_s` (80% to 50% of the input recovery), `settle_tau_s` (10% to 3.7%), `preamp_low_v` (input at which an open follower loop closes), `release_tau_s` and `release_kick_v` (exponential fit of vpre from 1 us to 5 us after release against its value 45 us to 54 us after it, the kick being the fit at the release less vpre in the 0.5 us before it), `idd_settle_a` and `idd_amp_a` |
 | `driver_range` | the driver follower fed from the bias block, with the OTA follower on the block's other output, input swept from 0 V to 0.9 V | `driver_low_v` (input at which the follower gives half of it) |
 
 The parameters below are from `signoff sim signoff/mamey_lead.toml model --corner C` at each corner.
@@ -46,7 +46,8 @@ The parameters below are from `signoff sim signoff/mamey_lead.toml model --corne
 | `preamp_low_v` (V) | 0 | 0.570 | 0 | 0 |
 | `settle_tau_s` (us) | 1.507 | 2.327 | 1.205 | 1.262 |
 | `settle_slew_v_per_s` (V/us) | 0.100 | 0.061 | 0.063 | 0.083 |
-| `release_kick_v` (mV) | 12.58 | 17.83 | 16.93 | 12.89 |
+| `release_kick_v` (mV) | 10.14 | 7.98 | 13.13 | 10.15 |
+| `release_tau_s` (us) | 3.189 | 3.745 | 2.911 | 3.054 |
 | `driver_delay_s` (us) | 0.629 | 0.938 | 0.513 | 0.554 |
 | `driver_slew_v_per_s` (V/us) | 2.52 | 1.75 | 3.10 | 2.50 |
 | `driver_tau_s` (ns) | 114.3 | 111.8 | 122.4 | 112.1 |
@@ -58,16 +59,29 @@ The parameters below are from `signoff sim signoff/mamey_lead.toml model --corne
 
 ## Wake-up against the transistors
 
-The bench runs the model's wake-up in Icarus, driven by `rtl/sequencer.sv` with a 1 MHz clock and `enable` at 5 us, and the transistor channel's wake-up in ngspice with the sequencer through d_cosim. The electrode offset moves from the opposite extreme to the tested one between 2 us and 3 us, while the channel is off, as in `benches/wakeup.sp`. The wake-up time and its band of 0.7 V are defined in the design notes (Real-number model). `wakeup_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor, and the `model_agreement` row holds it to 15%. The figures below are from the same runs as the parameters, with the transistor times from the schematic with the extracted driver.
+The bench runs the model's wake-up in Icarus, driven by `rtl/sequencer.sv` with a 1 MHz clock and `enable` at 5 us (RESET_CYCLES of 30 and READY_CYCLES of 14, so `settle` falls at 37.5 us and `ready` rises at 51.5 us), and the transistor channel's wake-up in ngspice with the sequencer through d_cosim. The electrode offset moves from the opposite extreme to the tested one between 2 us and 3 us, while the channel is off, as in `benches/wakeup.sp`. The wake-up time and its band of 0.7 V are defined in the design notes (Real-number model). `wakeup_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor, and the `model_agreement` row holds it to 15%. The figures below are from the same runs as the parameters, with the transistor times from the schematic with the extracted driver.
 
 | Corner | Model, -0.3 V (us) | Transistors, -0.3 V (us) | Model, +0.3 V (us) | Transistors, +0.3 V (us) | `wakeup_error_pct` |
 |---|---|---|---|---|---|
-| tt | 3.2087 | 3.2142 | 3.2091 | 3.2140 | 0.171 |
-| ss_cold | 8.5076 | 8.0351 | 3.5372 | 3.4171 | 5.880 |
-| ff_hot | 3.1138 | 3.1070 | 3.1141 | 3.1071 | 0.224 |
-| fs_hot | 3.1041 | 3.0978 | 3.1042 | 3.0980 | 0.205 |
+| tt | 3.2089 | 3.2137 | 3.2089 | 3.2140 | 0.161 |
+| ss_cold | 8.5793 | 8.0071 | 3.5012 | 3.4194 | 7.146 |
+| ff_hot | 3.1139 | 3.1070 | 3.1139 | 3.1071 | 0.223 |
+| fs_hot | 3.1042 | 3.0977 | 3.1042 | 3.0980 | 0.208 |
 
 Every waveform of these runs crosses the band edge once.
+
+## Release settling against the transistors
+
+The same runs give the release settling time, from the fall of `settle` until `out` stays within 2 mV of its value 200 us after `enable`, as defined in the design notes (Real-number model). `release_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor. Every waveform crosses the 2 mV band edge once after the peak of the kick.
+
+| Corner | Model, -0.3 V (us) | Transistors, -0.3 V (us) | Model, +0.3 V (us) | Transistors, +0.3 V (us) | `release_error_pct` |
+|---|---|---|---|---|---|
+| tt | 5.2932 | 5.2399 | 5.2928 | 5.2405 | 1.018 |
+| ss_cold | 5.6805 | 5.0181 | 4.8671 | 5.3820 | 13.200 |
+| ff_hot | 5.6035 | 5.5587 | 5.6034 | 5.5587 | 0.805 |
+| fs_hot | 5.0760 | 5.0484 | 5.0760 | 5.0484 | 0.547 |
+
+At ss_cold the model's two offsets differ in the opposite sense to those of the transistors, which gives the largest error. The model's C1 charge left at the release has not been compared with the transistors.
 
 ## Records
 
@@ -81,4 +95,4 @@ These records are from the model with its default (tt) parameters and are not CI
 | Gain against 20 Hz (dB) | -0.0170 | -0.0050 | -0.0012 | -0.0002 | 0.0000 | 0 | 0.0000 | 0.0000 | 0.0000 |
 
 ### Bursts
-`make model-bursts` runs 40 bursts with the sequencer. Each burst has a power-down of 10 us to 409 us, with the electrode offset moved to a value between -0.3 V and 0.3 V halfway, and an awake time of 50 us to 499 us, all drawn from a fixed seed. It prints the error of `out` at the rise of `ready` against the settled output (`vmid_ratio` times `vdd` plus `out_offset_v`) and counts the 10 ns steps in power-down at which `out_driven` is high. The worst error at ready is 0.453 mV (burst 14), and `out_driven` is low at every step of every power-down. `build/model/records/bursts.txt` lists each burst.
+`make model-bursts` runs 40 bursts with the sequencer. Each burst has a power-down of 10 us to 409 us, with the electrode offset moved to a value between -0.3 V and 0.3 V halfway, and an awake time of 50 us to 499 us, all drawn from a fixed seed. It prints the error of `out` at the rise of `ready` against the settled output (`vmid_ratio` times `vdd` plus `out_offset_v`) and counts the 10 ns steps in power-down at which `out_driven` is high. The worst error at ready is 0.131 mV (burst 14), and `out_driven` is low at every step of every power-down. `build/model/records/bursts.txt` lists each burst.
