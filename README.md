@@ -38,7 +38,8 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.037 to 0.050 over tt, ss_cold and ff_hot | | | |
 | CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 89.4 to 118.0 | | | |
 | Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.2 | | | |
-| Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | MODEL_TT | MODEL_SS | MODEL_FF | MODEL_FS |
+| Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | 0.16 | 7.15 | 0.22 | 0.21 |
+| Model settling after the release, against the transistors (`model.release_error_pct`) | 15% at most, own | 1.0 | 13.2 | 0.8 | 0.5 |
 | Low band edge from the model bench (`model.fl_hz`) | 0.5 Hz at most, own | 0.034 | 0.029 | 0.451 | 0.487 |
 | High band edge from the model bench (`model.fh_hz`) | 5 kHz at least, own | 49.9 kHz | 42.4 kHz | 54.7 kHz | 52.1 kHz |
 | `ready` after `enable` falls in a short disable (`sequencer_cosim.ready_fall_ns`) | 100 ns at most, own | 2.95 | 2.95 | 2.95 | 2.95 |

@@ -112,7 +112,39 @@ A supply step during a burst is therefore seen for about 30 us. Keep `vdd` quiet
 
 ## Channel model
 
-MODEL
+`model/channel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations, and runs in Icarus. Its ports are those of the channel with the sequencer outside it: `elp`, `eln`, `vdd` and `iref` as reals, `en` and `settle` as logic, and `vmid`, `out` and `idd` as reals, with `out_driven` low while the output is high-impedance. Time is in ns, voltages in V and currents in A. It carries the gain of C1/C2 with its finite loop gain, the band edges, the output offset, the fast-settle reset and the kick of its release, the mid-rail start-up, the driver's delay, slew and settling into 200 pF, the supply current in each state and the high-impedance output in power-down. The equations are in `doc/model_records.md`.
+
+You give its parameters as `name value` lines in a file named by `+model_params=FILE`. A missing or garbled file stops the simulation. Without the plusarg the model takes the tt parameters. The `model` bench of `signoff/mamey_lead.toml` extracts them at each corner from block benches of the channel, simulated through the corner's models with the driver's extracted netlist, and writes the file. A few of them, from `signoff run signoff/mamey_lead.toml` of this release:
+
+| Parameter | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Midband gain `gain_midband` | 99.14 | 99.22 | 99.06 | 98.73 |
+| Low band edge `fl_hz` (Hz) | 0.034 | 0.029 | 0.451 | 0.487 |
+| High band edge `fh_hz` (kHz) | 49.9 | 42.4 | 54.7 | 52.1 |
+| Fast-settle time constant `settle_tau_s` (us) | 1.51 | 2.33 | 1.21 | 1.26 |
+| Release kick `release_kick_v` (mV) | 10.1 | 8.0 | 13.1 | 10.2 |
+| Release decay `release_tau_s` (us) | 3.19 | 3.75 | 2.91 | 3.05 |
+| Driver delay `driver_delay_s` (us) | 0.63 | 0.94 | 0.51 | 0.55 |
+| Driver slew `driver_slew_v_per_s` (V/us) | 2.52 | 1.75 | 3.10 | 2.50 |
+| Driver time constant `driver_tau_s` (ns) | 114 | 112 | 122 | 112 |
+| Active current `idd_amp_a` (uA) | 177.7 | 158.8 | 194.2 | 179.7 |
+| Power-down current `idd_off_a` (nA) | 0.6 | 0.03 | 114 | 243 |
+
+The same bench runs the model's wake-up with the sequencer in Icarus and the transistor channel's wake-up in ngspice, at both electrode offsets, with the offset moved from the opposite extreme while the channel is off and the bus held at 0 V until `enable`. It compares them on two times, each measured by one function for both waveforms:
+
+- The wake-up time is the time from the rise of `enable` until `out` stays within 0.7 V of its value 200 us after `enable`. At power-up the driver follows the OTA output, which rests near `vdd`, before the OTA slews down, so `out` overshoots by up to 0.6 V and swings through its final value. Every narrower band is crossed several times, while 0.7 V is crossed once by every waveform at every corner. This time covers the synchronizer, the bias and driver start and the slew.
+- The release settling time is the time from the fall of `settle` until `out` stays within 2 mV of its value 200 us after `enable`. Every waveform crosses the 2 mV band edge once after the peak of the release kick.
+
+| Corner | Wake-up, model and transistors, -0.3 V (us) | +0.3 V (us) | `wakeup_error_pct` | Release settling, -0.3 V (us) | +0.3 V (us) | `release_error_pct` |
+|---|---|---|---|---|---|---|
+| tt | 3.209 and 3.214 | 3.209 and 3.214 | 0.16 | 5.29 and 5.24 | 5.29 and 5.24 | 1.0 |
+| ss_cold | 8.579 and 8.007 | 3.501 and 3.419 | 7.15 | 5.68 and 5.02 | 4.87 and 5.38 | 13.2 |
+| ff_hot | 3.114 and 3.107 | 3.114 and 3.107 | 0.22 | 5.60 and 5.56 | 5.60 and 5.56 | 0.8 |
+| fs_hot | 3.104 and 3.098 | 3.104 and 3.098 | 0.21 | 5.08 and 5.05 | 5.08 and 5.05 | 0.5 |
+
+The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The ss_cold figure of the release settling has the least margin, because the model's two offsets differ in the opposite sense to those of the transistors.
+
+Records too long for the transistors run on the model with its tt parameters and are not CI rows. `make model-flatness` drives a 1 s sine at each frequency from 0.5 Hz to 150 Hz and reads the gain within 0.017 dB of its 20 Hz value (39.925 dB). `make model-bursts` runs 40 bursts with `enable` toggled at random intervals from a fixed seed and reads a worst error at `ready` of 0.131 mV, with `out_driven` low throughout every power-down. Both are in `doc/model_records.md`.
 
 ## Sequencer implementation
 
