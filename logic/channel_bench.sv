@@ -243,23 +243,29 @@ module channel_bench;
           $sformatf("%0.3f us after the request", delay / 1000.0));
   endtask
 
+  // Check power-down at once and the release of the bus after enable or rst_n falls
+  task automatic power_down_after(input string name, input real fell_at, input bit was_enabled,
+                                  input bit was_ready);
+    check({name, ": power-down at once"}, powered_down(), outputs());
+    #(RELEASE_LIMIT_NS - 1);
+    check({name, ": out_driven low"}, released(), outputs());
+    if (was_enabled)
+      check({name, ": en falls within 100 ns"},
+            en_fall_at >= fell_at && en_fall_at - fell_at <= RELEASE_LIMIT_NS,
+            $sformatf("%0.3f ns", en_fall_at - fell_at));
+    if (was_ready)
+      check({name, ": ready falls within 100 ns"},
+            ready_fall_at >= fell_at && ready_fall_at - fell_at <= RELEASE_LIMIT_NS,
+            $sformatf("%0.3f ns", ready_fall_at - fell_at));
+  endtask
+
   // Drop enable and check that the outputs go to power-down at once
   task automatic drop_enable(input string name, input bit was_enabled, input bit was_ready);
     real dropped_at;
     dropped_at = $realtime;
     enable = 1'b0;
     #1;
-    check({name, ": power-down at once"}, powered_down(), outputs());
-    #(RELEASE_LIMIT_NS - 1);
-    check({name, ": out_driven low"}, released(), outputs());
-    if (was_enabled)
-      check({name, ": en falls within 100 ns"},
-            en_fall_at >= dropped_at && en_fall_at - dropped_at <= RELEASE_LIMIT_NS,
-            $sformatf("%0.3f ns", en_fall_at - dropped_at));
-    if (was_ready)
-      check({name, ": ready falls within 100 ns"},
-            ready_fall_at >= dropped_at && ready_fall_at - dropped_at <= RELEASE_LIMIT_NS,
-            $sformatf("%0.3f ns", ready_fall_at - dropped_at));
+    power_down_after(name, dropped_at, was_enabled, was_ready);
   endtask
 
   // Hold power-down for a few edges
@@ -308,17 +314,7 @@ module channel_bench;
     asserted_at = $realtime;
     rst_n = 1'b0;
     #1;
-    check({name, ": power-down at once"}, powered_down(), outputs());
-    #(RELEASE_LIMIT_NS - 1);
-    check({name, ": out_driven low"}, released(), outputs());
-    if (was_enabled)
-      check({name, ": en falls within 100 ns"},
-            en_fall_at >= asserted_at && en_fall_at - asserted_at <= RELEASE_LIMIT_NS,
-            $sformatf("%0.3f ns", en_fall_at - asserted_at));
-    if (was_ready)
-      check({name, ": ready falls within 100 ns"},
-            ready_fall_at >= asserted_at && ready_fall_at - asserted_at <= RELEASE_LIMIT_NS,
-            $sformatf("%0.3f ns", ready_fall_at - asserted_at));
+    power_down_after(name, asserted_at, was_enabled, was_ready);
     enable = 1'b1;
     held = 1'b1;
     repeat (3) begin

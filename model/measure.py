@@ -147,14 +147,20 @@ def wakeup_time(times, values, enable_time, final_time, band):
     inside_before = abs(value_at(times, values, enable_time) - final) < band
     if inside_before:
         raise MeasureError("output is inside the band at enable")
+    window = [(time, value - final) for time, value in zip(times, values) if enable_time < time <= final_time]
+    start_error = value_at(times, values, enable_time) - final
+    entered, crossings = last_entry(window, enable_time, start_error, inside_before, band, final_time)
+    return entered - enable_time, crossings
+
+
+def last_entry(window, start_time, start_error, inside, band, final_time):
+    # Last entry into the band over (time, error) rows after the start, and the band-edge crossings
     entered = None
     crossings = 0
-    inside = inside_before
-    previous_time, previous_error = enable_time, value_at(times, values, enable_time) - final
-    for time, value in zip(times, values):
-        if time <= enable_time or time > final_time:
+    previous_time, previous_error = start_time, start_error
+    for time, error in window:
+        if time <= start_time:
             continue
-        error = value - final
         now_inside = abs(error) < band
         if now_inside != inside:
             crossings += 1
@@ -170,7 +176,7 @@ def wakeup_time(times, values, enable_time, final_time, band):
     if entered is None or entered > final_time - SETTLED_SPAN:
         raise MeasureError(f"output does not stay within {band:g} of its final value "
                            f"for the last {SETTLED_SPAN * 1e6:g} us")
-    return entered - enable_time, crossings
+    return entered, crossings
 
 
 def release_settling_time(times, values, settle, settle_level, final_time, band):
@@ -203,27 +209,7 @@ def release_settling_time(times, values, settle, settle_level, final_time, band)
         raise MeasureError("output does not leave the band after the release")
 
     # Crossings of the band edge after the peak, with the last entry interpolated
-    entered = None
-    crossings = 0
-    inside = False
-    previous_time, previous_error = peak_time, peak_error
-    for time, error in window:
-        if time <= peak_time:
-            continue
-        now_inside = abs(error) < band
-        if now_inside != inside:
-            crossings += 1
-            if now_inside:
-                edge = band if previous_error > 0 else -band
-                share = (edge - previous_error) / (error - previous_error) if error != previous_error else 1.0
-                entered = previous_time + share * (time - previous_time)
-            else:
-                entered = None
-            inside = now_inside
-        previous_time, previous_error = time, error
-    if entered is None or entered > final_time - SETTLED_SPAN:
-        raise MeasureError(f"output does not stay within {band:g} of its final value "
-                           f"for the last {SETTLED_SPAN * 1e6:g} us")
+    entered, crossings = last_entry(window, peak_time, peak_error, False, band, final_time)
     return entered - release, crossings
 
 
