@@ -2,7 +2,7 @@
 
 mamey-lead is a duty-cycled biopotential channel for a SKY130 microcontroller. It takes one ECG or EMG electrode pair, amplifies the difference by +100 (out minus `vmid` is 100 times elp minus eln) over 0.5 Hz to 150 Hz and more, and drives the result onto the microcontroller's shared ADC input, which carries 200 pF of bus, pin and anti-aliasing capacitor. The output is valid within 50 us of `enable`, and the driver is high-impedance in power-down, so another block can use the same ADC input while the channel sleeps.
 
-Use it where a biopotential is sampled in bursts: firmware raises `enable`, waits for `ready`, takes its samples and lowers `enable` again. Between bursts the channel draws about 0.1 uA at 85 C. The electrodes may carry up to plus or minus 300 mV of DC offset, which the input capacitors block, and the fast-settle reset removes the offset's charge at every wake-up, so no long AC-coupling settling is seen after `ready`.
+Use it where a biopotential is sampled in bursts: firmware raises `enable`, waits for `ready`, takes its samples and lowers `enable` again. Between bursts the channel draws at most 0.25 uA at 85 C. The electrodes may carry up to plus or minus 300 mV of DC offset, which the input capacitors block, and the fast-settle reset removes the offset's charge at every wake-up, so no long AC-coupling settling is seen after `ready`.
 
 ## Block diagram
 
@@ -132,7 +132,7 @@ You give its parameters as `name value` lines in a file named by `+model_params=
 
 The same bench runs the model's wake-up with the sequencer in Icarus and the transistor channel's wake-up in ngspice, at both electrode offsets, with the offset moved from the opposite extreme while the channel is off and the bus held at 0 V until `enable`. It compares them on two times, each measured by one function for both waveforms:
 
-- The wake-up time is the time from the rise of `enable` until `out` stays within 0.7 V of its value 200 us after `enable`. At power-up the driver follows the OTA output, which rests near `vdd`, before the OTA slews down, so `out` overshoots by up to 0.6 V and swings through its final value. Every narrower band is crossed several times, while 0.7 V is crossed once by every waveform at every corner. This time covers the synchronizer, the bias and driver start and the slew.
+- The wake-up time is the time from the rise of `enable` until `out` stays within 0.7 V of its value 200 us after `enable`. At power-up the driver follows the OTA output, which rests near `vdd`, before the OTA slews down, so `out` overshoots by up to 0.6 V and swings through its final value. Bands of 0.6 V, 50 mV, 20 mV and 2 mV were tried and are crossed up to nine times, while 0.7 V is crossed once by every waveform at every corner. This time covers the synchronizer, the bias and driver start and the slew.
 - The release settling time is the time from the fall of `settle` until `out` stays within 2 mV of its value 200 us after `enable`. Every waveform crosses the 2 mV band edge once after the peak of the release kick.
 
 | Corner | Wake-up, model and transistors, -0.3 V (us) | +0.3 V (us) | `wakeup_error_pct` | Release settling, -0.3 V (us) | +0.3 V (us) | `release_error_pct` |

@@ -140,7 +140,7 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 | `supply_step` (131 us) | 4.8 s |
 | `bias_op` (crossings only) | 1.7 s |
 
-The table above is from the first cut. C1 of 300 units and the extracted driver make each run of the channel slower: after those changes `make test` on a clean clone, with both configurations and their faults, took 3 min 23 s of wall time and 23 min of CPU time on 8 cores (`.ci/run` with an empty HOME).
+The table above is from the first cut. C1 of 300 units and the extracted driver make each run of the channel slower: after those changes `make test` on a clean clone, with both configurations and their faults, took 3 min 23 s of wall time and 23 min of CPU time on 8 cores (`.ci/run` with an empty HOME). With the model bench (about 2.5 CPU minutes at each corner, and four more corners for the shortened pseudo-resistor fault), the logic bench and the OpenROAD flow of the sequencer (about 2 minutes), `.ci/run` on a clean clone with an empty HOME took 14 min 7 s of wall time and 85 min of CPU time on 8 cores, and ended SIGNOFF PASS on both configurations.
 
 ## Schematics
 
