@@ -307,6 +307,24 @@ module channel_bench;
     #400;
   endtask
 
+  // Go into the middle of a state and check that it was reached
+  task automatic reach(input string name, input string state_name, input int edges,
+                       input logic [2:0] state);
+    go_into(edges);
+    check({name, ": reached ", state_name}, {en, settle, ready} === state, outputs());
+  endtask
+
+  // Drop enable in the middle of a state, hold power-down, then follow the restart
+  task automatic drop_in(input string name, input string state_name, input int edges,
+                         input logic [2:0] state);
+    reach(name, state_name, edges, state);
+    drop_enable(name, 1'b1, 1'b0);
+    stay_down(name, 3);
+    after_edge(300);
+    enable = 1'b1;
+    wake({name, ": restart"}, $realtime);
+  endtask
+
   // Assert rst_n with enable high, hold it, then follow the restart
   task automatic reset_in(input string name, input bit was_enabled, input bit was_ready);
     real asserted_at;
@@ -410,24 +428,12 @@ module channel_bench;
     end
 
     // Drop enable in settle
-    go_into(EN_EDGE + RESET_CYCLES / 2);
-    check("drop in settle: reached settle", {en, settle, ready} === 3'b110, outputs());
-    drop_enable("drop in settle", 1'b1, 1'b0);
-    stay_down("drop in settle", 3);
-    after_edge(300);
-    enable = 1'b1;
-    wake("drop in settle: restart", $realtime);
+    drop_in("drop in settle", "settle", EN_EDGE + RESET_CYCLES / 2, 3'b110);
 
     // Drop enable in wait
     after_edge(250);
     drop_enable("drop in settle: end", 1'b1, 1'b1);
-    go_into(SETTLE_EDGE + READY_CYCLES / 2);
-    check("drop in wait: reached wait", {en, settle, ready} === 3'b100, outputs());
-    drop_enable("drop in wait", 1'b1, 1'b0);
-    stay_down("drop in wait", 3);
-    after_edge(300);
-    enable = 1'b1;
-    wake("drop in wait: restart", $realtime);
+    drop_in("drop in wait", "wait", SETTLE_EDGE + READY_CYCLES / 2, 3'b100);
     hold_ready("drop in wait: restart", 5000);
 
     // Reset in ready
@@ -449,15 +455,13 @@ module channel_bench;
     // Reset in settle
     after_edge(250);
     drop_enable("reset in settle: start", 1'b1, 1'b1);
-    go_into(EN_EDGE + RESET_CYCLES / 2);
-    check("reset in settle: reached settle", {en, settle, ready} === 3'b110, outputs());
+    reach("reset in settle", "settle", EN_EDGE + RESET_CYCLES / 2, 3'b110);
     reset_in("reset in settle", 1'b1, 1'b0);
 
     // Reset in wait
     after_edge(250);
     drop_enable("reset in wait: start", 1'b1, 1'b1);
-    go_into(SETTLE_EDGE + READY_CYCLES / 2);
-    check("reset in wait: reached wait", {en, settle, ready} === 3'b100, outputs());
+    reach("reset in wait", "wait", SETTLE_EDGE + READY_CYCLES / 2, 3'b100);
     reset_in("reset in wait", 1'b1, 1'b0);
     hold_ready("reset in wait: restart", 5000);
 

@@ -58,6 +58,19 @@ def environment():
     return work, float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
 
 
+# Channel between the electrodes and the 200 pF bus, which another driver
+# holds at 0 V until enable at 5 us
+CHANNEL_ON_BUS = """xelp elp bodyp electrode offset=0
+xeln eln body electrode offset=0
+xchannel elp eln out iref en settle vdd 0 channel
+cbus out 0 200p
+
+* other driver holds the bus at 0 V until enable
+vother_ctrl ctrl 0 pwl(0 1 5u 1 5.01u 0)
+xother out 0 ctrl other_driver
+"""
+
+
 def preamble(title):
     return "\n".join([
         f"* {title}",
@@ -199,13 +212,7 @@ rsettle settle_src settle 1k
 * small step at 15 us for the driver, large step at 25 us for the switches
 vbody body 0 {vdd/2}
 vsteps bodyp body pwl(0 0.3 15u 0.3 15.01u 0.31 25u 0.31 26u -0.29)
-xelp elp bodyp electrode offset=0
-xeln eln body electrode offset=0
-xchannel elp eln out iref en settle vdd 0 channel
-cbus out 0 200p
-vother_ctrl ctrl 0 pwl(0 1 5u 1 5.01u 0)
-xother out 0 ctrl other_driver
-
+""" + CHANNEL_ON_BUS + """
 .control
 save out xchannel.vmid xchannel.vpre xchannel.xpreamp.inp vdd#branch
 tran 10n 100u 0 20n
@@ -350,15 +357,7 @@ xseq clk rst_n enable en settle ready vdd 0 sequencer
 * offset moves from the opposite extreme to the tested one while the channel is off
 vbody body 0 {{vdd/2}}
 voffset bodyp body pwl(0 {{-electrode_offset}} 2u {{-electrode_offset}} 3u {{electrode_offset}})
-xelp elp bodyp electrode offset=0
-xeln eln body electrode offset=0
-xchannel elp eln out iref en settle vdd 0 channel
-cbus out 0 200p
-
-* other driver holds the bus at 0 V until enable
-vother_ctrl ctrl 0 pwl(0 1 5u 1 5.01u 0)
-xother out 0 ctrl other_driver
-
+""" + CHANNEL_ON_BUS + """
 .control
 save out settle
 tran 20n 206u 0 50n
