@@ -6,6 +6,8 @@ import shutil
 import subprocess
 import sys
 
+from tally import run_checks
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow_cases"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -78,17 +80,7 @@ def main():
         print("no flow cases found")
         return 1
     shutil.rmtree(WORK, ignore_errors=True)
-    passed = failed = 0
-    for case in cases:
-        problems = run_case(case)
-        if problems:
-            failed += 1
-            print(f"FAIL {case.name}: " + "; ".join(problems))
-        else:
-            passed += 1
-            print(f"pass {case.name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_checks((case.name, lambda case=case: (run_case(case), "")) for case in cases)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+from tally import run_checks
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -51,17 +53,7 @@ def main():
     if not decks:
         print("no measure cases found")
         return 1
-    passed = failed = 0
-    for deck in decks:
-        problems = run_case(deck)
-        if problems:
-            failed += 1
-            print(f"FAIL {deck.name}: " + "; ".join(problems))
-        else:
-            passed += 1
-            print(f"pass {deck.name}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_checks((deck.name, lambda deck=deck: (run_case(deck), "")) for deck in decks)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ import pathlib
 import subprocess
 import sys
 
+from tally import run_checks
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
@@ -83,17 +85,7 @@ def main():
     for name in ["garbled", "truncated", "two_values", "unknown", "no_release_tau"]:
         path = CASES / f"model_params_{name}.txt"
         checks.append((f"{name} file", lambda path=path, name=name: expect_failure(path, name)))
-    passed = failed = 0
-    for name, check in checks:
-        problems, note = check()
-        if problems:
-            failed += 1
-            print(f"FAIL {name}: " + "; ".join(problems))
-        else:
-            passed += 1
-            print(f"pass {name}: {note}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_checks(checks)
 
 
 if __name__ == "__main__":

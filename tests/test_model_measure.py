@@ -5,6 +5,8 @@ import math
 import pathlib
 import sys
 
+from tally import run_checks
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
@@ -132,20 +134,10 @@ def main():
     if not cases:
         print("no model measure cases found")
         return 1
-    passed = failed = 0
-    checks = [(path, lambda path=path: check_case(path)) for path in cases]
-    checks += [(path, lambda path=path: check_bad_file(path, ["time", "out"])) for path in bad_files]
-    checks += [(path, lambda path=path: check_bad_release_file(path)) for path in bad_release_files]
-    for path, check in checks:
-        problems, note = check()
-        if problems:
-            failed += 1
-            print(f"FAIL {path.name}: " + "; ".join(problems))
-        else:
-            passed += 1
-            print(f"pass {path.name}: {note}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    checks = [(path.name, lambda path=path: check_case(path)) for path in cases]
+    checks += [(path.name, lambda path=path: check_bad_file(path, ["time", "out"])) for path in bad_files]
+    checks += [(path.name, lambda path=path: check_bad_release_file(path)) for path in bad_release_files]
+    return run_checks(checks)
 
 
 if __name__ == "__main__":
