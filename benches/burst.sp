@@ -13,7 +13,7 @@ xrst rst_n bench_reset
 * awake from 5 us to 170 us
 venable enable_src 0 pwl(0 0 5u 0 5.005u {vdd} 170u {vdd} 170.005u 0)
 renable enable_src enable 1k
-xseq clk rst_n enable en settle ready vdd 0 sequencer
+xseq clk rst_n enable en drive settle ready vdd 0 sequencer
 
 * 300 mV offset arriving while off, then a 1 mV ramp from 60 us to 160 us
 vbody body 0 {vdd/2}
@@ -22,7 +22,7 @@ vramp bodyp bodyo pwl(0 0 60u 0 160u 1m)
 xelp elp bodyp electrode offset=0
 xeln eln body electrode offset=0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 * other driver takes the bus at power-down, first at 0 V, then at vdd

@@ -7,6 +7,7 @@
 vdd vdd 0 {vdd}
 xref iref reference
 xen en level value={vdd}
+xdrive drive level value={vdd}
 xsettle settle level value=0
 
 * electrodes around a body at mid-supply, differential ac on both
@@ -16,7 +17,7 @@ vsign bodyn body dc 0 ac -0.5
 xelp elp bodyp electrode offset=0.3
 xeln eln bodyn electrode offset=0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 .control

@@ -7,6 +7,7 @@
 vdd vdd 0 {vdd}
 xref iref reference
 xen en level value={vdd}
+xdrive drive level value={vdd}
 xsettle settle level value=0
 
 vbody body 0 {vdd/2}
@@ -14,7 +15,7 @@ vsig bodyp body dc 0 ac 1
 xelp elp bodyp electrode offset=0.3
 xeln eln body electrode offset=0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 * Junction noise that BSIM4 leaves silent. Each resistor is shorted by a 0 V

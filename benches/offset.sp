@@ -13,7 +13,7 @@ xrst rst_n bench_reset
 * enable request at 5 us
 venable enable_src 0 pwl(0 0 5u 0 5.005u {vdd})
 renable enable_src enable 1k
-xseq clk rst_n enable en settle ready vdd 0 sequencer
+xseq clk rst_n enable en drive settle ready vdd 0 sequencer
 
 * offset moves from -0.3 V to 0.3 V while the channel is off
 vbody body 0 {vdd/2}
@@ -21,7 +21,7 @@ voffset bodyp body pwl(0 -0.3 2u -0.3 3u 0.3)
 xelp elp bodyp electrode offset=0
 xeln eln body electrode offset=0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 .control

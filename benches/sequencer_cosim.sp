@@ -23,7 +23,7 @@ venable enable_source 0 pwl(
 + 140u {vdd} 140.005u 0)
 renable enable_source enable 1k
 
-xsequencer clk rst_n enable en settle ready vdd 0 sequencer
+xsequencer clk rst_n enable en drive settle ready vdd 0 sequencer
 
 * Block inputs
 cen en 0 300f

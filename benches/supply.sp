@@ -13,14 +13,14 @@ xrst rst_n bench_reset
 * awake from 5 us to 120 us
 venable enable_src 0 pwl(0 0 5u 0 5.005u {vdd} 120u {vdd} 120.005u 0)
 renable enable_src enable 1k
-xseq clk rst_n enable en settle ready vdd 0 sequencer
+xseq clk rst_n enable en drive settle ready vdd 0 sequencer
 
 vbody body 0 {vdd/2}
 xelp elp bodyp electrode offset=0.3
 xeln eln body electrode offset=0
 vbodyp bodyp body dc 0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 * other driver takes the bus at power-down, first at 0 V, then at vdd

@@ -7,13 +7,14 @@
 vdd vdd 0 dc {vdd} ac 1
 xref iref reference
 xen en level value={vdd}
+xdrive drive level value={vdd}
 xsettle settle level value=0
 
 vbody body 0 {vdd/2}
 xelp elp body electrode offset=0.3
 xeln eln body electrode offset=0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 .control

@@ -14,7 +14,7 @@ xrst rst_n bench_reset
 * enable request at 5 us
 venable enable_src 0 pwl(0 0 5u 0 5.005u {vdd})
 renable enable_src enable 1k
-xseq clk rst_n enable en settle ready vdd 0 sequencer
+xseq clk rst_n enable en drive settle ready vdd 0 sequencer
 
 * offset moves from the opposite extreme to the tested one while the channel is off
 vbody body 0 {vdd/2}
@@ -22,7 +22,7 @@ voffset bodyp body pwl(0 {-electrode_offset} 2u {-electrode_offset} 3u {electrod
 xelp elp bodyp electrode offset=0
 xeln eln body electrode offset=0
 
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 .control

@@ -62,7 +62,7 @@ def environment():
 # holds at 0 V until enable at 5 us
 CHANNEL_ON_BUS = """xelp elp bodyp electrode offset=0
 xeln eln body electrode offset=0
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 * other driver holds the bus at 0 V until enable
@@ -117,13 +117,14 @@ def amplify_ac(work):
     # Midband gain and band edges of the preamplifier, amplify mode
     deck = preamble("channel gain for the model") + """
 xen en level value={vdd}
+xdrive drive level value={vdd}
 xsettle settle level value=0
 vbody body 0 {vdd/2}
 vsigp bodyp body dc 0 ac 0.5
 vsign bodyn body dc 0 ac -0.5
 xelp elp bodyp electrode offset=0
 xeln eln bodyn electrode offset=0
-xchannel elp eln out iref en settle vdd 0 channel
+xchannel elp eln out iref en drive settle vdd 0 channel
 cbus out 0 200p
 
 .control
@@ -168,11 +169,12 @@ def power_down(work):
     deck = preamble("channel power-down for the model") + """
 ven en_src 0 pwl(0 0 20u 0 20.005u {vdd} 60u {vdd} 60.005u 0)
 ren en_src en 1k
+rdrive en_src drive 1k
 xsettle settle level value={vdd}
 vbody body 0 {vdd/2}
 xelp elp body electrode offset=0
 xeln eln body electrode offset=0
-xchannel elp eln bus iref en settle vdd 0 channel
+xchannel elp eln bus iref en drive settle vdd 0 channel
 cbus bus 0 200p
 vbus bus held dc 0
 vheld held 0 0
@@ -352,7 +354,7 @@ xclk clk bench_clock
 xrst rst_n bench_reset
 venable enable_src 0 pwl(0 0 5u 0 5.005u {{vdd}})
 renable enable_src enable 1k
-xseq clk rst_n enable en settle ready vdd 0 sequencer
+xseq clk rst_n enable en drive settle ready vdd 0 sequencer
 
 * offset moves from the opposite extreme to the tested one while the channel is off
 vbody body 0 {{vdd/2}}

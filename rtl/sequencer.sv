@@ -5,19 +5,25 @@
 // The fast-settle switch needs more than 20 us to recharge C1 after a full
 // offset swing on a slow pfet at -20 C and 1.62 V, so settle takes 30 cycles
 // and the wait 14, which puts ready 46.5 us after enable.
+// The OTA output rests at a leakage level near a rail in power-down, so the
+// driver takes the bus only DRIVE_CYCLES after en, once the preamplifier
+// follows vmid.
 module sequencer #(
     parameter int RESET_CYCLES = 30,
-    parameter int READY_CYCLES = 14
+    parameter int READY_CYCLES = 14,
+    parameter int DRIVE_CYCLES = 10
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
     output logic en,
+    output logic drive,
     output logic settle,
     output logic ready
 );
 
-  localparam int LONGEST = (RESET_CYCLES > READY_CYCLES) ? RESET_CYCLES : READY_CYCLES;
+  localparam int LONGER = (RESET_CYCLES > READY_CYCLES) ? RESET_CYCLES : READY_CYCLES;
+  localparam int LONGEST = (LONGER > DRIVE_CYCLES) ? LONGER : DRIVE_CYCLES;
   localparam int COUNT_BITS = (LONGEST > 1) ? $clog2(LONGEST) : 1;
 
   // A low enable clears everything at once, like rst_n. Only the rising
@@ -44,23 +50,35 @@ module sequencer #(
 
   // Step through power-down, settle, wait and ready
   // The outputs are the state register. While request is low the next state
-  // equals the reset state, so releasing clear_n near a clock edge is harmless.
+  // equals the reset state, so releasing clear_n near a clock edge is harmless,
+  // and a runt low pulse on enable that clears only the synchronizer still
+  // returns every state to power-down at the next clock.
   logic [COUNT_BITS-1:0] count;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       en     <= 1'b0;
+      drive  <= 1'b0;
+      settle <= 1'b1;
+      ready  <= 1'b0;
+      count  <= '0;
+    end else if (!request) begin
+      en     <= 1'b0;
+      drive  <= 1'b0;
       settle <= 1'b1;
       ready  <= 1'b0;
       count  <= '0;
     end else begin
-      case ({en, settle, ready})
-        3'b010: begin
-          if (request) en <= 1'b1;
+      case ({en, drive, settle, ready})
+        4'b0010: begin
+          en    <= 1'b1;
           count <= '0;
         end
 
-        3'b110: begin
+        // The driver is let onto the bus no later than the end of settle
+        4'b1010, 4'b1110: begin
+          if (count == COUNT_BITS'(DRIVE_CYCLES - 1) || count == COUNT_BITS'(RESET_CYCLES - 1))
+            drive <= 1'b1;
           if (count == COUNT_BITS'(RESET_CYCLES - 1)) begin
             settle <= 1'b0;
             count  <= '0;
@@ -69,7 +87,7 @@ module sequencer #(
           end
         end
 
-        3'b100: begin
+        4'b1100: begin
           if (count == COUNT_BITS'(READY_CYCLES - 1)) begin
             ready <= 1'b1;
             count <= '0;
@@ -78,10 +96,11 @@ module sequencer #(
           end
         end
 
-        3'b101: count <= '0;
+        4'b1101: count <= '0;
 
         default: begin
           en     <= 1'b0;
+          drive  <= 1'b0;
           settle <= 1'b1;
           ready  <= 1'b0;
           count  <= '0;
