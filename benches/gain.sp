@@ -28,6 +28,8 @@ let vmid_v = v(xchannel.vmid)
 echo "vinp_v = $&vinp_v"
 echo "vinn_v = $&vinn_v"
 echo "vmid_v = $&vmid_v"
+let vpre_v = v(xchannel.vpre)
+echo "vpre_v = $&vpre_v"
 
 ac dec 20 1e-4 1meg
 let response = v(out)

@@ -53,12 +53,12 @@ let temp_c = v(temp_probe)
 let gmin_s = -i(vgmin)
 
 * Read the switch junctions on each input, less the gmin that ngspice adds
-let switch_inp_a = @m.xchannel.xpreamp.xnet.xsp.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]
+let switch_inp_a = @m.xchannel.xpreamp.xnet.xsp.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]
 let switch_inp_a = switch_inp_a - gmin_s * (v(xchannel.xpreamp.inp) - v(xchannel.vmid))
-let switch_inn_a = @m.xchannel.xpreamp.xnet.xsn.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]
-let switch_inn_a = switch_inn_a - gmin_s * (v(xchannel.xpreamp.inn) - v(xchannel.vpre))
-let switch_inp_s = @m.xchannel.xpreamp.xnet.xsp.xp.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin_s
-let switch_inn_s = @m.xchannel.xpreamp.xnet.xsn.xp.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin_s
+let switch_inn_a = @m.xchannel.xpreamp.xnet.xsn.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]
+let switch_inn_a = switch_inn_a - gmin_s * (v(xchannel.xpreamp.inn) - v(xchannel.vmid))
+let switch_inp_s = @m.xchannel.xpreamp.xnet.xsp.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin_s
+let switch_inn_s = @m.xchannel.xpreamp.xnet.xsn.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin_s
 
 * Bias the replicas as the pseudo-resistors and read their conductance at 1 Hz
 let vmid_v = v(xchannel.vmid)

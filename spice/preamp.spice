@@ -33,17 +33,37 @@ x10 n9 b preamp_pair
 .ends
 
 * Fast-settle switch
-* One lvt pfet with its well on the side node. It has no body effect at
-* mid-rail on the slow, cold corner, and its drain junction on the OTA input
-* sits at zero bias, so it leaks nothing to a rail. An nfet's drain there
-* leaks about 0.23 pA at 85 C, and the shot noise of that current reaches
-* the input as i/(2 pi f C1). The drain is the middle diffusion, whose
-* sidewall along the field is only its two ends. The junction still adds
-* about 0.9 pS at 85 C, which sets C2 at 3 units for fL under 0.5 Hz.
-* L = 1 keeps the off channel under 0.1 pS, and W = 6 charges C1 within
-* the settle interval at ss_cold.
-.subckt preamp_switch input side settle_n
-xp input settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
+* One lvt pfet with its well on vmid, which the OTA inputs follow in both
+* modes, so its drain junction on the input sits at zero bias and leaks
+* nothing to a rail. An nfet's drain there leaks about 0.23 pA at 85 C, and
+* the shot noise of that current reaches the input as i/(2 pi f C1). The
+* drain is the middle diffusion, whose sidewall along the field is only its
+* two ends. The junction still adds about 0.9 pS at 85 C, which sets C2 at
+* 3 units for fL under 0.5 Hz. L = 1 keeps the off channel under 0.1 pS,
+* and W = 6 charges C1 within the settle interval at ss_cold.
+.subckt preamp_switch input side well settle_n
+xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* Fast-settle T-switch
+* vpre swings 0.2 V either way of the input, so one switch between them
+* would forward bias a junction to its well on one side or the other, and
+* at 85 C its off channel would leak into the input under forward body bias.
+* The input switch sees only vmid on every terminal. The outer switch has
+* twice its width, so the pair conducts as one switch of 4 um, and its
+* leakage goes to the middle node, which vmid holds while open. Both
+* inputs get the same T, so the charge that each releases into its input
+* at the end of settle is common mode.
+.subckt preamp_settle_switch input side vmid settle settle_n
+xinner input middle vmid settle_n preamp_switch
+xp middle settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xshunt middle settle vmid vmid sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -68,13 +88,13 @@ xn output input vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 xc1p inp elp preamp_c1
 xc2p inp vmid preamp_c2
 xrp inp vmid preamp_pseudo
-xsp inp vmid settle_n preamp_switch
+xsp inp vmid vmid settle settle_n preamp_settle_switch
 
 * Inverting side, fed back from vpre
 xc1n inn eln preamp_c1
 xc2n inn vpre preamp_c2
 xrn inn vpre preamp_pseudo
-xsn inn vpre settle_n preamp_switch
+xsn inn vpre vmid settle settle_n preamp_settle_switch
 
 xinv settle settle_n vdd vss preamp_inverter
 
