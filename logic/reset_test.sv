@@ -28,21 +28,23 @@ module reset_test;
   assign enable_unknown = released ? enable : 1'bx;
   assign enable_high = released ? enable : 1'b1;
 
-  wire [2:0] tied, unknown, high, short_counts, single_counts;
-  wire [3*INSTANCES-1:0] every_output = {single_counts, short_counts, high, unknown, tied};
+  // Outputs of one instance are {en, drive, settle, ready}
+  wire [3:0] tied, unknown, high, short_counts, single_counts;
+  wire [4*INSTANCES-1:0] every_output = {single_counts, short_counts, high, unknown, tied};
   string names[INSTANCES] = '{
       "enable low from time 0",
       "enable unknown",
       "enable high",
-      "RESET_CYCLES 3, READY_CYCLES 5",
-      "RESET_CYCLES 1, READY_CYCLES 1"
+      "RESET_CYCLES 3, READY_CYCLES 5, DRIVE_CYCLES 6",
+      "RESET_CYCLES 1, READY_CYCLES 1, DRIVE_CYCLES 1"
   };
 
   sequencer dut_tied (
       .clk(clk),
       .rst_n(rst_n),
       .enable(enable_tied),
-      .en(tied[2]),
+      .en(tied[3]),
+      .drive(tied[2]),
       .settle(tied[1]),
       .ready(tied[0])
   );
@@ -51,7 +53,8 @@ module reset_test;
       .clk(clk),
       .rst_n(rst_n),
       .enable(enable_unknown),
-      .en(unknown[2]),
+      .en(unknown[3]),
+      .drive(unknown[2]),
       .settle(unknown[1]),
       .ready(unknown[0])
   );
@@ -60,31 +63,36 @@ module reset_test;
       .clk(clk),
       .rst_n(rst_n),
       .enable(enable_high),
-      .en(high[2]),
+      .en(high[3]),
+      .drive(high[2]),
       .settle(high[1]),
       .ready(high[0])
   );
 
   sequencer #(
       .RESET_CYCLES(3),
-      .READY_CYCLES(5)
+      .READY_CYCLES(5),
+      .DRIVE_CYCLES(6)
   ) dut_short (
       .clk(clk),
       .rst_n(rst_n),
       .enable(enable_unknown),
-      .en(short_counts[2]),
+      .en(short_counts[3]),
+      .drive(short_counts[2]),
       .settle(short_counts[1]),
       .ready(short_counts[0])
   );
 
   sequencer #(
       .RESET_CYCLES(1),
-      .READY_CYCLES(1)
+      .READY_CYCLES(1),
+      .DRIVE_CYCLES(1)
   ) dut_single (
       .clk(clk),
       .rst_n(rst_n),
       .enable(enable_unknown),
-      .en(single_counts[2]),
+      .en(single_counts[3]),
+      .drive(single_counts[2]),
       .settle(single_counts[1]),
       .ready(single_counts[0])
   );
@@ -98,7 +106,7 @@ module reset_test;
 
   // Detect X or Z with a reduction, because Icarus returns 1 from
   // $isunknown of a concatenation even when every bit is known.
-  function automatic bit has_unknown(input logic [2:0] value);
+  function automatic bit has_unknown(input logic [3:0] value);
     return (^value) === 1'bx;
   endfunction
 
@@ -107,11 +115,11 @@ module reset_test;
     if (!armed) return;
     for (int index = 0; index < INSTANCES; index++) begin
       samples++;
-      if (has_unknown(every_output[3*index+:3])) begin
+      if (has_unknown(every_output[4*index+:4])) begin
         unknown_outputs++;
         instance_unknowns[index]++;
-        $display("unknown output at %0.3f us (%s), %s: en settle ready %b", $realtime / 1000.0,
-                 moment, names[index], every_output[3*index+:3]);
+        $display("unknown output at %0.3f us (%s), %s: en drive settle ready %b",
+                 $realtime / 1000.0, moment, names[index], every_output[4*index+:4]);
       end
     end
   endtask

@@ -26,6 +26,20 @@ module sequencer #(
   localparam int LONGEST = (LONGER > DRIVE_CYCLES) ? LONGER : DRIVE_CYCLES;
   localparam int COUNT_BITS = (LONGEST > 1) ? $clog2(LONGEST) : 1;
 
+  // Count of the wait state at which a late drive rises, DRIVE_CYCLES after en
+  localparam bit DRIVE_IN_WAIT = DRIVE_CYCLES > RESET_CYCLES;
+  localparam int DRIVE_WAIT = DRIVE_IN_WAIT ? DRIVE_CYCLES - RESET_CYCLES - 1 : 0;
+
+  // Reject counts that the sequence cannot meet
+  // drive must rise at least one clock after en and one clock before ready,
+  // because ready means that the driver holds the bus.
+  if (RESET_CYCLES < 1 || READY_CYCLES < 1) begin : bad_counts
+    $error("RESET_CYCLES and READY_CYCLES must be at least 1");
+  end
+  if (DRIVE_CYCLES < 1 || DRIVE_CYCLES >= RESET_CYCLES + READY_CYCLES) begin : bad_drive
+    $error("DRIVE_CYCLES must lie between 1 and RESET_CYCLES + READY_CYCLES - 1");
+  end
+
   // A low enable clears everything at once, like rst_n. Only the rising
   // edge of enable goes through the synchronizer, so the channel lets go of
   // the bus without waiting for a clock.
@@ -75,10 +89,8 @@ module sequencer #(
           count <= '0;
         end
 
-        // The driver is let onto the bus no later than the end of settle
         4'b1010, 4'b1110: begin
-          if (count == COUNT_BITS'(DRIVE_CYCLES - 1) || count == COUNT_BITS'(RESET_CYCLES - 1))
-            drive <= 1'b1;
+          if (count == COUNT_BITS'(DRIVE_CYCLES - 1)) drive <= 1'b1;
           if (count == COUNT_BITS'(RESET_CYCLES - 1)) begin
             settle <= 1'b0;
             count  <= '0;
@@ -87,7 +99,9 @@ module sequencer #(
           end
         end
 
-        4'b1100: begin
+        // A drive later than settle rises in the wait, before ready
+        4'b1000, 4'b1100: begin
+          if (DRIVE_IN_WAIT && count == COUNT_BITS'(DRIVE_WAIT)) drive <= 1'b1;
           if (count == COUNT_BITS'(READY_CYCLES - 1)) begin
             ready <= 1'b1;
             count <= '0;
