@@ -26,16 +26,19 @@ renable enable_source enable 1k
 xsequencer clk rst_n enable en drive settle ready vdd 0 sequencer
 
 * Block inputs
+* drive reaches only the driver's enable gates, about 20 fF, and its wire.
 cen en 0 300f
+cdrive drive 0 30f
 csettle settle 0 200f
 cready ready 0 100f
 
 .control
-save v(vdd) v(enable) v(en) v(settle) v(ready)
+save v(vdd) v(enable) v(en) v(drive) v(settle) v(ready)
 tran 1n 142u 0 20n
 
 let half = v(vdd)[0] / 2
 let en_wave = v(en)
+let drive_wave = v(drive)
 let settle_wave = v(settle)
 let ready_wave = v(ready)
 

@@ -2,13 +2,17 @@
 *absent ready_rise_us
 *absent ready_fall_ns
 *absent restart_ready_rise_us
+*absent drive_after_en_us
+*absent drive_fall_ns
 ven en 0 pwl(0 0 3.5015u 0 3.5035u 1.8)
+vdrive drive 0 dc 0
 vsettle settle 0 pwl(0 1.8 23.5015u 1.8 23.5035u 0)
 vready ready 0 dc 0
 .control
 tran 10n 137u
 let half = 0.9
 let en_wave = v(en)
+let drive_wave = v(drive)
 let settle_wave = v(settle)
 let ready_wave = v(ready)
 let idle_at = 0.9u
