@@ -8,6 +8,16 @@ import sys
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 ROUTE_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 ANTENNA = re.compile(r"^\[INFO (ANT-0001|ANT-0002)\] Found (\d+) (pin|net) violations\.$")
+PARASITICS = re.compile(r"^parasitics (\S+) from (\S+)$")
+UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+
+# RC extraction of each timing corner
+RC_CORNERS = {"slow": "max", "fast": "min"}
+
+# Drivers that stay unannotated with a full SPEF, because their outputs have no
+# net to extract: the clock-tree load buffer clkload0, whose output is left open
+# on purpose, and the LO pin of the tie cell that holds request_meta's D high.
+KNOWN_UNANNOTATED = 2
 
 
 class ReportError(Exception):
@@ -54,6 +64,51 @@ def corner_slacks(path):
         if line.startswith("Warning: There "):
             raise ReportError(f"{path}: {line.strip()}")
     return slacks["max"], slacks["min"]
+
+
+def annotation(path, corner):
+    # Require the corner's own extraction
+    lines = read(path)
+    rc_corners = []
+    for line in lines:
+        if line.startswith("parasitics"):
+            match = PARASITICS.match(line.strip())
+            if not match:
+                raise ReportError(f"{path}: unparsed line '{line.strip()}'")
+            rc_corners.append(match.group(1))
+    if len(rc_corners) != 1:
+        raise ReportError(f"{path}: {len(rc_corners)} parasitics lines, expected one")
+    if rc_corners[0] != RC_CORNERS[corner]:
+        raise ReportError(f"{path}: {rc_corners[0]} parasitics at the {corner} corner, "
+                          f"expected {RC_CORNERS[corner]}")
+
+    # Count the drivers without parasitics, and the names listed under each count
+    counts, listed, current = {}, {}, None
+    for line in lines:
+        if "unannotated" in line:
+            match = UNANNOTATED.match(line.strip())
+            if not match:
+                raise ReportError(f"{path}: unparsed line '{line.strip()}'")
+            current = match.group(2)
+            if current in counts:
+                raise ReportError(f"{path}: second count of {current} drivers")
+            counts[current] = int(match.group(1))
+            listed[current] = 0
+        elif current is not None and line.startswith(" ") and line.strip():
+            listed[current] += 1
+        else:
+            current = None
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in counts:
+            raise ReportError(f"{path}: no count of {kind} drivers")
+        if listed[kind] != counts[kind]:
+            raise ReportError(f"{path}: {counts[kind]} {kind} drivers, but {listed[kind]} listed")
+    if counts["unannotated"] > KNOWN_UNANNOTATED:
+        raise ReportError(f"{path}: {counts['unannotated']} unannotated drivers, "
+                          f"more than the {KNOWN_UNANNOTATED} known")
+    if counts["partially unannotated"] != 0:
+        raise ReportError(f"{path}: {counts['partially unannotated']} partially unannotated drivers")
+    return rc_corners[0], counts["unannotated"]
 
 
 def route_violations(report_path, log_path):
@@ -115,6 +170,8 @@ def main():
     try:
         figures = {}
         for corner in ("slow", "fast"):
+            rc_corner, unannotated = annotation(getattr(arguments, corner), corner)
+            print(f"flow: {corner} corner, {rc_corner} parasitics, {unannotated} unannotated drivers")
             setup, hold = corner_slacks(getattr(arguments, corner))
             print(f"flow: {corner} corner, worst setup {setup:.4f} ns, worst hold {hold:.4f} ns")
             figures[f"{corner}_slack_ns"] = min(setup, hold)

@@ -21,6 +21,7 @@ done
 [ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
 [ -f "$FLOW_HOME/Makefile" ] || fail "no flow Makefile under $FLOW_HOME"
 [ -f "$CONFIG" ] || fail "run from the project root, $CONFIG is missing"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 
 # Start from an empty work folder, so nothing of an earlier run is reused
 rm -rf "$WORK"
@@ -41,13 +42,29 @@ echo "flow: finished in $(( $(date +%s) - start )) s"
 grep -h "^Design area" "$LOGS/6_report.log" | sed 's/^/flow: /' || true
 
 # Time the routed design one corner at a time
+# The flow's own SPEF has nominal wires, so each corner gets its own
+# extraction: the maximum RC rules at the slow corner and the minimum at the fast.
 for corner in slow fast; do
   upper=$(echo "$corner" | tr a-z A-Z)
+  case $corner in
+    slow) rc=max ;;
+    fast) rc=min ;;
+  esac
+  rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.$rc.calibre
+  [ -f "$rules" ] || fail "no extraction rules $rules"
+  spef=$WORK/6_final_$rc.spef
+  echo "flow: extraction with the $rc rules for the $corner corner"
+  FLOW_RESULTS=$RESULTS FLOW_RCX_RULES=$rules FLOW_SPEF=$spef \
+    timeout 300 openroad -no_init -no_splash -exit "$ROOT/flow/extract.tcl" >"$WORK/extract_$rc.log" 2>&1 ||
+    fail "extraction with the $rc rules failed, see $WORK/extract_$rc.log"
+  [ -s "$spef" ] || fail "extraction with the $rc rules wrote no $spef"
+
   liberty=$(make -s --no-print-directory -C "$WORK" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG" \
     WORK_HOME="$WORK" "print-${upper}_LIB_FILES" | sed -n "s/^${upper}_LIB_FILES: //p")
   [ -n "$liberty" ] || fail "the flow configuration names no ${upper}_LIB_FILES"
   echo "flow: timing at the $corner corner with $liberty"
   FLOW_CORNER=$corner FLOW_LIBERTY=$liberty FLOW_RESULTS=$RESULTS FLOW_SDC=$ROOT/flow/sequencer.sdc \
+    FLOW_RC_CORNER=$rc FLOW_SPEF=$spef \
     timeout 300 sta -no_init -no_splash -exit "$ROOT/flow/timing.tcl" >"$WORK/timing_$corner.log" 2>&1 ||
     fail "timing at the $corner corner failed, see $WORK/timing_$corner.log"
 done

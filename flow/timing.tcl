@@ -1,12 +1,13 @@
 # Routed sequencer timing, one corner
 
-foreach name {FLOW_CORNER FLOW_LIBERTY FLOW_RESULTS FLOW_SDC} {
+foreach name {FLOW_CORNER FLOW_LIBERTY FLOW_RESULTS FLOW_SDC FLOW_RC_CORNER FLOW_SPEF} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
     error "$name is not set"
   }
 }
 set results $::env(FLOW_RESULTS)
 puts "corner $::env(FLOW_CORNER)"
+puts "parasitics $::env(FLOW_RC_CORNER) from $::env(FLOW_SPEF)"
 
 # Load the routed netlist and its parasitics
 foreach liberty $::env(FLOW_LIBERTY) {
@@ -15,7 +16,7 @@ foreach liberty $::env(FLOW_LIBERTY) {
 read_verilog $results/6_final.v
 link_design sequencer
 read_sdc $::env(FLOW_SDC)
-read_spef $results/6_final.spef
+read_spef $::env(FLOW_SPEF)
 set_propagated_clock [all_clocks]
 report_parasitic_annotation -report_unannotated
 
