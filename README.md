@@ -47,7 +47,7 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.7 and 39.7 dB | 54.4 and 34.3 dB | 58.6 and 40.5 dB | 43.8 and 38.4 dB |
 | Out minus vmid after a 50 mV supply step, 10 us and 30 us later (`supply_step`) | none, stretch | 1.04 and 0.10 mV | 2.18 and 0.08 mV | 0.83 and 0.08 mV | 0.79 and 0.26 mV |
 
-The sequencer's rows run once, with no process corner. The logic bench around the model made 298 checks with no failure, the reset test in Icarus found no unknown output, and the sequencer routed by the stock OpenROAD flow on sky130hd has no routing or antenna violation and a worst slack of 0.572 ns at the slow corner and 0.104 ns at the fast corner, both with a 5% derate.
+The sequencer's rows run once, with no process corner. The logic bench around the model made 298 checks with no failure, the reset test in Icarus found no unknown output, and the sequencer routed by the stock OpenROAD flow on sky130hd has no routing or antenna violation. Timed with a 5% derate on parasitics extracted with the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast corner, its worst slack is 0.579 ns and 0.106 ns, both on hold (`sh flow/run_flow.sh` on this cut, after the `drive` output was added).
 
 `out` itself follows half of any supply change through `vmid`, so its own rejection is about 5.8 dB at every corner. The ADC sees the difference only where its reference tracks the supply.
 

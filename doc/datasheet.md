@@ -37,14 +37,15 @@ The preamplifier is a capacitive-feedback amplifier with C1 of 300 MIM unit cell
 ## Operation
 
 ### Power-down
-While `enable` is low, `en` is low and `settle` is high. Every block clamps its bias gates to the rails, the mid-rail strings are off, and the driver holds the gates of its output, feedforward and slew devices at their off rails. The pin then leaks less than 1 nA at any bus level between 0 V and `vdd`, so another driver may hold the bus.
+While `enable` is low, `en` and `drive` are low and `settle` is high. Every block clamps its bias gates to the rails, the mid-rail strings are off, and the driver holds the gates of its output, feedforward and slew devices at their off rails. The pin then leaks less than 1 nA at any bus level between 0 V and `vdd`, so another driver may hold the bus.
 
 ### Wake-up
-The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and releases every bias. `settle` stays high for `RESET_CYCLES` clocks. During that time the OTA is a follower of `vmid` and both input capacitors charge to the electrode offset through the fast-settle switches. `settle` then falls, the preamplifier returns to its gain of 100, and the small charge kick of the release decays with the preamplifier's upper band edge. `ready` rises `READY_CYCLES` clocks later.
+The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and releases every bias. `settle` stays high for `RESET_CYCLES` clocks. During that time the OTA is a follower of `vmid` and both input capacitors charge to the electrode offset through the fast-settle switches. `drive` rises `DRIVE_CYCLES` clocks after `en`, once the OTA output follows `vmid`, and the driver then takes the bus. `settle` then falls, the preamplifier returns to its gain of 100, and the small charge kick of the release decays with the preamplifier's upper band edge. `ready` rises `READY_CYCLES` clocks later.
 
 | Event after the rise of `enable` (1 MHz clock) | Time |
 |---|---|
 | `en` rises | 2 to 3 clocks, 2.5 us in the benches |
+| `drive` rises, the driver takes the bus | `DRIVE_CYCLES` (10) clocks after `en`, 12.5 us |
 | `settle` falls | `RESET_CYCLES` (30) clocks after `en`, 32.5 us |
 | `ready` rises | `READY_CYCLES` (14) clocks after `settle` falls, 46.5 us |
 | Output within 2 mV of its settled value | before `ready`, at every corner |
@@ -52,7 +53,7 @@ The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and 
 Both counts are parameters of `rtl/sequencer.sv`. Settle needs more than 20 clocks on a slow pfet at -20 C and 1.62 V, where the fast-settle switch recharges C1 slowly after a full offset swing, and the kick of the release must decay to well under 2 mV before `ready`, so 30 and 14 keep both inside 50 us. The rising edge of `enable` may arrive at any time, because only the synchronizer sees it.
 
 ### Disable and bus release
-A low `enable` clears the synchronizer and the state machine at once, without waiting for a clock, so `ready` and `en` fall within about 3 ns and the driver lets go of the bus. Another driver may take the bus as soon as `en` is low. In the burst bench it does so within 10 ns, through 10 kOhm, and the bus is read 50 us later. A disable of any length restarts the full sequence at the next rise of `enable`, and `rst_n` clears the sequencer in any state.
+A low `enable` clears the synchronizer and the state machine at once, without waiting for a clock, so `ready`, `drive` and `en` fall within about 3 ns and the driver lets go of the bus. Another driver may take the bus as soon as `en` is low. In the burst bench it does so within 10 ns, through 10 kOhm, and the bus is read 50 us later. A disable of any length restarts the full sequence at the next rise of `enable`, and `rst_n` clears the sequencer in any state.
 
 ## Electrical characteristics
 
@@ -148,19 +149,21 @@ Records too long for the transistors run on the model with its tt parameters and
 
 ## Sequencer implementation
 
-The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). `make flow` runs it through the stock OpenROAD flow scripts on the sky130hd cells (`flow/config.mk`, `flow/sequencer.sdc`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, since the kit has none at 1.98 V. The `flow` bench of the channel configuration then times the routed design with OpenSTA, one corner at a time with its parasitics and a 5% derate, and counts the router's DRC and antenna violations. The figures below are from `signoff run signoff/mamey_lead.toml` of this release.
+The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). `DRIVE_CYCLES` may lie between 1 and `RESET_CYCLES` plus `READY_CYCLES` minus 1, so that `drive` rises at least one clock after `en` and one clock before `ready`, and any other value stops elaboration. `make flow` runs the sequencer through the stock OpenROAD flow scripts on the sky130hd cells (`flow/config.mk`, `flow/sequencer.sdc`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, since the kit has none at 1.98 V. The `flow` bench of the channel configuration then extracts the routed design with OpenRCX, with the kit's maximum RC rules for the slow corner and its minimum RC rules for the fast corner, and times each corner with OpenSTA on its own parasitics and a 5% derate. It fails when a timing log reports more drivers without parasitics than the two that have no net to extract (the clock-tree load buffer and the unused output of a tie cell). It also counts the router's DRC and antenna violations. The figures below are from `sh flow/run_flow.sh` on this cut.
 
 | Figure | Value |
 |---|---|
-| Cells | 44 (10 flip-flops, 24 gates, 1 inverter, 4 clock buffers, 5 repair buffers) and 16 tap cells |
-| Cell area | 550.5 um2 in a 60 um by 60 um block, 37% utilization |
+| Cells | 50 (11 flip-flops, 28 gates, 1 inverter, 4 clock buffers, 6 repair buffers) and 16 tap cells |
+| Cell area | 600.6 um2 in a 60 um by 60 um block, 41% utilization with the tap cells |
 | Routing and antenna violations | 0 |
-| Worst slack, slow corner | 0.572 ns (hold) |
-| Worst slack, fast corner | 0.104 ns (hold) |
+| Worst slack, slow corner, maximum RC | 0.579 ns (hold) |
+| Worst slack, fast corner, minimum RC | 0.106 ns (hold) |
 
 The clock period is 1 us, so setup never binds. `rst_n` and `enable` reach only the asynchronous clears, and their release is free of the clock because the synchronizer's first stage takes any metastability, so the constraints bound them to 10 ns and leave out their hold checks.
 
-The `logic` bench drives the channel model from the sequencer and checks `en`, `settle` and `ready` against the model's output: `ready` is high only while `out` is driven and within 2 mV of a reference model that stays awake, the counts are exact, a short disable drops `ready` and `en` within 100 ns and restarts the sequence, and `enable` and `rst_n` dropped in every state return it to power-down. It made 298 checks with 0 failures. A reset test in Icarus starts five sequencers from unknown state and found no unknown output after reset.
+Hold `enable` below vdd/2 for at least 10 ns to put the channel into power-down. Every flip-flop of the sequencer clears while `enable` is low, and a shorter pulse that clears the synchronizer but not the state flip-flops still returns the channel to power-down at the next clock edge, within 1 us. A pulse that clears neither may leave the channel on.
+
+The `logic` bench drives the channel model from the sequencer and checks `en`, `settle` and `ready` against the model's output: `ready` is high only while `out` is driven and within 2 mV of a reference model that stays awake, the counts are exact, a short disable drops `ready` and `en` within 100 ns and restarts the sequence, and `enable` and `rst_n` dropped in every state return it to power-down. It made 298 checks with 0 failures. A reset test in Icarus starts five sequencers from unknown state and found no unknown value on any of their four outputs after reset.
 
 ## Area
 

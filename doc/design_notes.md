@@ -98,6 +98,15 @@ A low `enable` that waits for the two-flop synchronizer leaves `ready` high and 
 ### Unknown outputs when enable starts low
 The reset test in Icarus starts the sequencer from unknown state. With `enable` low from time zero, asserting `rst_n` left every output unknown until the first clock edge, because the flops clear on a falling edge of `rst_n & enable`, which was already low and never fell. A continuous assignment of that clear settled at time zero before the flops waited on it. The clear is now assigned in `always_comb`, which runs once at time zero after the flops have started, so they see its fall. The reset test then counts no unknown output, `tests/sequencer_tb.sv` still passes 32 of 32, and Yosys still maps every register to an asynchronous reset.
 
+### drive clamped to the end of settle
+The first RTL with `drive` raised it at the fall of `settle` whenever `DRIVE_CYCLES` was not below `RESET_CYCLES`, so a copy built with counts of 3, 5 and 6 raised `drive` 3 clocks after `en` instead of 6. `tests/sequencer_tb.sv` caught it on that copy (105 of 112 checks passed, the 7 misses all on that edge). With 3, 5 and the default of 10, `drive` would have had to rise after `ready`, so the counts contradicted each other. `drive` now rises `DRIVE_CYCLES` clocks after `en`, in the wait state when that comes after `settle`, and a `DRIVE_CYCLES` outside 1 to `RESET_CYCLES` plus `READY_CYCLES` minus 1 stops elaboration. The shipped counts of 30, 14 and 10 behave as before. The testbench runs the shipped counts, 3, 5 and 6, and 3, 5 and 3 side by side, and passes 112 of 112 checks.
+
+### Runt low pulse on enable
+`enable` clears every flip-flop asynchronously, with no minimum width. In the RTL every flop clears at once, and through d_cosim the input bridge has one threshold at vdd/2 and passes any pulse under it. A plain ngspice run of `spice/sequencer.spice` alone at 1.8 V (outside CI) with the sequencer in ready and `enable` dipped below 0.9 V for seven widths from about 10 ps to 310 ps dropped `ready` and `en` each time, and both were still low 0.9 us later. In silicon a pulse near the flip-flops' own minimum can clear some flops and not others. The kit's minimum pulse width on the clear pins of dfrtp_1 and dfstp_1, the two flip-flops of the routed sequencer, is 0.37 ns and 0.34 ns at ss, 100 C and 1.60 V with fast edges, and the release of the clear reaches the flip-flops 1.07 ns after the `enable` pin at the slow corner. Every state now returns to power-down at the next clock while the synchronized request is low, so any pulse that clears the synchronizer is enough. The testbench forces the two synchronizer flops low for 300 ns with `enable` high in ready, in settle before `drive` and in the wait, and checks power-down at the next clock and a full wake-up after it. The datasheet asks for 10 ns below vdd/2, the delay to which the constraints bound the clear path, and more than the flip-flops' minimum and the whole clear path together (1.4 ns at the slow corner). Note that OpenSTA on the routed netlist finds no path from a falling `enable` through the clear pins to the outputs and times only the release of the clear, so the 3 ns fall of `ready` comes from d_cosim and is not timed on the routed netlist.
+
+### Parasitics at the timing corners
+The flow's own SPEF is extracted with the platform's nominal rules, and the first `flow` bench read it at both corners. Each corner is now extracted in OpenROAD from the routed database with the kit's OpenRCX rules, maximum RC for the slow corner and minimum RC for the fast. On the routed sequencer with `drive` (`sh flow/run_flow.sh` on this cut, no routing or antenna violation), the worst hold slack read 0.5790 ns at the slow corner and 0.1063 ns at the fast corner, against 0.5786 ns and 0.1070 ns with the nominal SPEF of the same layout (OpenSTA by hand with `flow/timing.tcl`). The block is small, so the wires move the slack by less than a picosecond. With a full SPEF, OpenSTA reports two drivers without parasitics: the output of `clkload0`, a load buffer that clock-tree synthesis adds with its output left open, and the LO pin of the tie cell that holds the first synchronizer flop's D input high. Neither output has a net to extract. A SPEF cut to one net gave 56 such drivers and still a slack, so `flow/figures.py` now fails on more than the two known ones, on any partially annotated driver, on a count that disagrees with its list and on a log whose parasitics are not those of its corner.
+
 ## Measurements
 
 ### A window past the end of the run reads zero
