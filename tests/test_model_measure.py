@@ -71,6 +71,9 @@ def run_measure(case):
     if name == "worst_error_pct":
         return [measure.worst_error_pct({label: tuple(pair) for label, pair in pairs.items()})[0]
                 for pairs in case["cases"]]
+    if name == "largest_difference_pct":
+        return [value for defaults, values in case["cases"]
+                for value in measure.largest_difference_pct(defaults, values)]
     times, values = synthesize(case["signal"])
     function = getattr(measure, name)
     arguments = dict(case["arguments"])
@@ -102,10 +105,14 @@ def check_case(path):
     if len(result) != len(expected):
         problems.append(f"gave {len(result)} values, expected {len(expected)}")
     for index, (got, want) in enumerate(zip(result, expected)):
+        if isinstance(want, str):
+            if got != want:
+                problems.append(f"value {index} = {got}, expected {want}")
+            continue
         tolerance = case["tolerance"] if isinstance(want, float) else 0
         if abs(got - want) > tolerance:
             problems.append(f"value {index} = {got:g}, expected {want:g} +- {tolerance:g}")
-    return problems, f"gave {', '.join(f'{value:g}' for value in result)}"
+    return problems, f"gave {', '.join(f'{value:g}' if not isinstance(value, str) else value for value in result)}"
 
 
 def check_bad_file(path, columns):
@@ -115,6 +122,16 @@ def check_bad_file(path, columns):
     except measure.MeasureError as error:
         return [], f"failed as expected ({error})"
     return ["was read without an error"], ""
+
+
+def check_bad_wakeup_file(path):
+    # A wake-up waveform that is missing, garbled or without a bus column must fail
+    try:
+        wave = measure.read_waveforms(path, ["time", "bus"])
+        result = measure.wakeup_time(wave["time"], wave["bus"], 5e-6, 205e-6, 2e-3)
+    except measure.MeasureError as error:
+        return [], f"failed as expected ({error})"
+    return [f"gave {result}, expected a failure"], ""
 
 
 def check_bad_release_file(path):
@@ -131,12 +148,14 @@ def main():
     cases = sorted(CASES.glob("model_*.json"))
     bad_files = sorted(CASES.glob("model_wave_*.txt")) + [CASES / "model_wave_missing.txt"]
     bad_release_files = sorted(CASES.glob("model_release_wave_*.txt")) + [CASES / "model_release_wave_missing.txt"]
+    bad_wakeup_files = sorted(CASES.glob("model_wakeup_wave_*.txt")) + [CASES / "model_wakeup_wave_missing.txt"]
     if not cases:
         print("no model measure cases found")
         return 1
     checks = [(path.name, lambda path=path: check_case(path)) for path in cases]
     checks += [(path.name, lambda path=path: check_bad_file(path, ["time", "out"])) for path in bad_files]
     checks += [(path.name, lambda path=path: check_bad_release_file(path)) for path in bad_release_files]
+    checks += [(path.name, lambda path=path: check_bad_wakeup_file(path)) for path in bad_wakeup_files]
     return run_checks(checks)
 
 
