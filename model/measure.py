@@ -254,3 +254,25 @@ def sine_amplitude(times, values, frequency, start, stop):
         known = sum(normal[row][index] * solution[index] for index in range(row + 1, size))
         solution[row] = (right[row] - known) / normal[row][row]
     return math.hypot(solution[2], solution[3])
+
+
+def largest_difference_pct(defaults, values):
+    # Largest relative difference of extracted parameters from their defaults
+    # Each is 100 |value - default| / max(|value|, |default|), so a parameter
+    # that is zero on one side reads 100% and one that is zero on both 0%.
+    # Returns the difference and the name of its parameter.
+    if not defaults:
+        raise MeasureError("no defaults to compare")
+    missing = sorted(set(defaults) ^ set(values))
+    if missing:
+        raise MeasureError(f"parameters given on one side only: {', '.join(missing)}")
+    worst_name, worst = None, -1.0
+    for name in defaults:
+        default, value = defaults[name], values[name]
+        if not (math.isfinite(default) and math.isfinite(value)):
+            raise MeasureError(f"{name} is not finite")
+        scale = max(abs(default), abs(value))
+        difference = 0.0 if scale == 0 else 100 * abs(value - default) / scale
+        if difference > worst:
+            worst_name, worst = name, difference
+    return worst, worst_name

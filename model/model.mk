@@ -1,6 +1,6 @@
 # Channel real-number model
 
-MODEL_SOURCES := model/channel_model.sv
+MODEL_SOURCES := model/channel_model.sv model/channel_bus.sv
 MODEL_WAKEUP_VVP := build/model/wakeup_tb.vvp
 
 .PHONY: model test-model model-flatness model-bursts
@@ -12,9 +12,10 @@ $(MODEL_WAKEUP_VVP): $(MODEL_SOURCES) model/wakeup_tb.sv $(SEQUENCER_SOURCES)
 	@mkdir -p $(@D)
 	iverilog $(IVERILOG_FLAGS) -s wakeup_tb -o $@ $(SEQUENCER_SOURCES) $(MODEL_SOURCES) model/wakeup_tb.sv
 
-# Measurement cases and the model's own checks
+# Measurement cases, the generated default table and the model's own checks
 test-model: $(MODEL_WAKEUP_VVP)
 	python3 tests/test_model_measure.py
+	python3 model/defaults.py --check
 	python3 tests/test_channel_model.py
 
 MODEL_FLATNESS_VVP := build/model/flatness_tb.vvp

@@ -15,12 +15,12 @@ VVP = ROOT / "build" / "model" / "wakeup_tb.vvp"
 OUT = ROOT / "build" / "model" / "checks"
 
 
-def run_model(parameters, name):
+def run_model(parameters, name, extra=()):
     # Run the wake-up bench at tt supply with one parameter file
     waveform = OUT / f"{name}.txt"
     waveform.unlink(missing_ok=True)
     command = ["vvp", "-n", str(VVP), f"+model_params={parameters}", "+vdd=1.8", "+offset=0.3",
-               f"+waveform={waveform}"]
+               f"+waveform={waveform}", *extra]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout + result.stderr, waveform
 
@@ -35,21 +35,50 @@ def expect_failure(parameters, name):
 
 def known_wakeup():
     # vmid_ratio 0.5 at 1.8 V and an offset of 1 mV give 0.901 V at 205 us
+    # drive rises at 17.5 us and the driver takes the bus 0.5 us later. The
+    # 10 mV kick at the fall of settle (37.5 us) then sets the last entry into
+    # the 2 mV band, 5.034 us later as in the release case, 37.534 us after enable.
     code, log, waveform = run_model(CASES / "model_params_known.txt", "known")
     if code != 0:
         return [f"vvp exited with {code}: {log.strip()[-200:]}"], ""
-    wave = measure.read_waveforms(waveform, ["time", "out", "vmid", "out_driven", "idd"])
+    wave = measure.read_waveforms(waveform, ["time", "bus", "vmid", "drive", "out_driven", "idd"])
     time = wave["time"]
     problems = []
-    final = measure.value_at(time, wave["out"], 205e-6)
+    final = measure.value_at(time, wave["bus"], 205e-6)
     if abs(final - 0.901) > 0.5e-3:
-        problems.append(f"out at 205 us = {final:.5f} V, expected 0.901 +- 0.0005")
-    if measure.value_at(time, wave["out_driven"], 4e-6) != 0 or measure.value_at(time, wave["out_driven"], 100e-6) != 1:
-        problems.append("out_driven is not low before enable and high after")
+        problems.append(f"bus at 205 us = {final:.5f} V, expected 0.901 +- 0.0005")
+    drive_rise = measure.crossing(time, wave["drive"], 0.5, 0.0, 1)
+    driven_rise = measure.crossing(time, wave["out_driven"], 0.5, 0.0, 1)
+    if abs(drive_rise - 17.5e-6) > 0.01e-6 or abs(driven_rise - drive_rise - 0.5e-6) > 0.01e-6:
+        problems.append(f"drive rises at {drive_rise * 1e6:.3f} us and out_driven at "
+                        f"{driven_rise * 1e6:.3f} us, expected 17.5 us and 0.5 us later")
+    if measure.value_at(time, wave["bus"], driven_rise - 0.02e-6) != 0.0:
+        problems.append("the bus moved before the driver took it")
     if abs(measure.value_at(time, wave["idd"], 4e-6) - 1e-8) > 1e-12:
         problems.append("power-down current is not idd_off_a")
-    wake, crossings = measure.wakeup_time(time, wave["out"], 5e-6, 205e-6, 0.7)
-    return problems, f"out {final:.5f} V, wake-up {wake * 1e6:.3f} us, {crossings} crossing"
+    wake, crossings = measure.wakeup_time(time, wave["bus"], 5e-6, 205e-6, 2e-3)
+    if abs(wake - 37.534e-6) > 0.02e-6:
+        problems.append(f"wake-up {wake * 1e6:.3f} us, expected 37.534 +- 0.02")
+    return problems, f"bus {final:.5f} V, out_driven at {driven_rise * 1e6:.3f} us, wake-up {wake * 1e6:.3f} us, {crossings} crossings"
+
+
+def bus_start():
+    # From a bus left at 1.2 V the driver falls toward 0.901 V with 0.2 us:
+    # 0.901 + 0.299 exp(-0.25) = 1.1339 V, 50 ns after it takes the bus
+    code, log, waveform = run_model(CASES / "model_params_known.txt", "bus_start", ["+bus_start=1.2"])
+    if code != 0:
+        return [f"vvp exited with {code}: {log.strip()[-200:]}"], ""
+    wave = measure.read_waveforms(waveform, ["time", "bus", "out_driven"])
+    time = wave["time"]
+    taken = measure.crossing(time, wave["out_driven"], 0.5, 0.0, 1)
+    held = measure.value_at(time, wave["bus"], 17.99e-6)
+    moved = measure.value_at(time, wave["bus"], 18.05e-6)
+    problems = []
+    if abs(held - 1.2) > 1e-9:
+        problems.append(f"bus at 17.99 us = {held:.5f} V, expected 1.2 V held")
+    if abs(moved - 1.1339) > 1e-3:
+        problems.append(f"bus at 18.05 us = {moved:.5f} V, expected 1.1339 +- 0.001")
+    return problems, f"taken at {taken * 1e6:.3f} us, {held:.4f} V then {moved:.4f} V"
 
 
 def known_release():
@@ -59,8 +88,8 @@ def known_release():
     if code != 0:
         return [f"vvp exited with {code}: {log.strip()[-200:]}"], ""
     try:
-        wave = measure.read_waveforms(waveform, ["time", "out", "settle"])
-        release, crossings = measure.release_settling_time(wave["time"], wave["out"], wave["settle"], 0.5,
+        wave = measure.read_waveforms(waveform, ["time", "bus", "settle"])
+        release, crossings = measure.release_settling_time(wave["time"], wave["bus"], wave["settle"], 0.5,
                                                            205e-6, 2e-3)
     except measure.MeasureError as error:
         return [f"release settling failed: {error}"], ""
@@ -80,6 +109,7 @@ def main():
     checks = [
         ("known parameters", known_wakeup),
         ("known release", known_release),
+        ("bus left at 1.2 V", bus_start),
         ("missing file", lambda: expect_failure(CASES / "model_params_missing.txt", "missing")),
     ]
     for name in ["garbled", "truncated", "two_values", "unknown", "no_release_tau"]:
