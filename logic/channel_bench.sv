@@ -6,8 +6,10 @@ module channel_bench;
 
   localparam int RESET_CYCLES = 30;
   localparam int READY_CYCLES = 14;
+  localparam int DRIVE_CYCLES = 10;
   localparam int SYNC_STAGES = 2;
   localparam int EN_EDGE = SYNC_STAGES + 1;
+  localparam int DRIVE_EDGE = EN_EDGE + DRIVE_CYCLES;
   localparam int SETTLE_EDGE = EN_EDGE + RESET_CYCLES;
   localparam int READY_EDGE = SETTLE_EDGE + READY_CYCLES;
   localparam time PERIOD = 1000;
@@ -25,7 +27,7 @@ module channel_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic enable;
-  logic en, settle, ready;
+  logic en, drive, settle, ready;
   logic reference_en = 1'b0;
   logic reference_settle = 1'b1;
   logic armed = 1'b0;
@@ -39,7 +41,10 @@ module channel_bench;
   real vmid_high, out_high, idd_high, vmid_low, out_low, idd_low;
   real reference_vmid_high, reference_out_high, reference_idd_high;
   real reference_vmid_low, reference_out_low, reference_idd_low;
+  real leak_high, leak_low, reference_leak_high, reference_leak_low;
+  real bus_high, bus_low, reference_bus_high, reference_bus_low;
   logic driven_high, driven_low, reference_driven_high, reference_driven_low;
+  int conflicts_high, conflicts_low, reference_conflicts_high, reference_conflicts_low;
 
   int checks = 0;
   int failures = 0;
@@ -47,6 +52,9 @@ module channel_bench;
 
   real enable_rise_at = -1.0;
   real en_fall_at = -1.0;
+  real drive_rise_at = -1.0;
+  real driven_rise_at = -1.0;
+  int driven_without_drive = 0;
   real ready_fall_at = -1.0;
   real ready_rise_at = -1.0;
 
@@ -58,6 +66,7 @@ module channel_bench;
       .rst_n(rst_n),
       .enable(enable),
       .en(en),
+      .drive(drive),
       .settle(settle),
       .ready(ready)
   );
@@ -69,11 +78,26 @@ module channel_bench;
       .vdd(vdd),
       .iref(iref),
       .en(en),
+      .drive(drive),
       .settle(settle),
+      .bus(bus_high),
       .vmid(vmid_high),
       .out(out_high),
       .out_driven(driven_high),
+      .leak(leak_high),
       .idd(idd_high)
+  );
+
+  channel_bus bus_high_node (
+      .armed(armed),
+      .driven_a(driven_high),
+      .out_a(out_high),
+      .leak_a(leak_high),
+      .driven_b(1'b0),
+      .out_b(0.0),
+      .leak_b(0.0),
+      .bus(bus_high),
+      .conflicts(conflicts_high)
   );
 
   channel_model channel_low (
@@ -82,11 +106,26 @@ module channel_bench;
       .vdd(vdd),
       .iref(iref),
       .en(en),
+      .drive(drive),
       .settle(settle),
+      .bus(bus_low),
       .vmid(vmid_low),
       .out(out_low),
       .out_driven(driven_low),
+      .leak(leak_low),
       .idd(idd_low)
+  );
+
+  channel_bus bus_low_node (
+      .armed(armed),
+      .driven_a(driven_low),
+      .out_a(out_low),
+      .leak_a(leak_low),
+      .driven_b(1'b0),
+      .out_b(0.0),
+      .leak_b(0.0),
+      .bus(bus_low),
+      .conflicts(conflicts_low)
   );
 
   // References, woken at the start and never disabled
@@ -96,11 +135,26 @@ module channel_bench;
       .vdd(vdd),
       .iref(iref),
       .en(reference_en),
+      .drive(reference_en),
       .settle(reference_settle),
+      .bus(reference_bus_high),
       .vmid(reference_vmid_high),
       .out(reference_out_high),
       .out_driven(reference_driven_high),
+      .leak(reference_leak_high),
       .idd(reference_idd_high)
+  );
+
+  channel_bus reference_bus_high_node (
+      .armed(armed),
+      .driven_a(reference_driven_high),
+      .out_a(reference_out_high),
+      .leak_a(reference_leak_high),
+      .driven_b(1'b0),
+      .out_b(0.0),
+      .leak_b(0.0),
+      .bus(reference_bus_high),
+      .conflicts(reference_conflicts_high)
   );
 
   channel_model reference_low (
@@ -109,11 +163,26 @@ module channel_bench;
       .vdd(vdd),
       .iref(iref),
       .en(reference_en),
+      .drive(reference_en),
       .settle(reference_settle),
+      .bus(reference_bus_low),
       .vmid(reference_vmid_low),
       .out(reference_out_low),
       .out_driven(reference_driven_low),
+      .leak(reference_leak_low),
       .idd(reference_idd_low)
+  );
+
+  channel_bus reference_bus_low_node (
+      .armed(armed),
+      .driven_a(reference_driven_low),
+      .out_a(reference_out_low),
+      .leak_a(reference_leak_low),
+      .driven_b(1'b0),
+      .out_b(0.0),
+      .leak_b(0.0),
+      .bus(reference_bus_low),
+      .conflicts(reference_conflicts_low)
   );
 
   output_check #(
@@ -122,8 +191,8 @@ module channel_bench;
       .active(armed),
       .ready(ready),
       .out_driven(driven_high),
-      .out(out_high),
-      .out_reference(reference_out_high),
+      .out(bus_high),
+      .out_reference(reference_bus_high),
       .checks(high_checks),
       .failures(high_failures)
   );
@@ -134,8 +203,8 @@ module channel_bench;
       .active(armed),
       .ready(ready),
       .out_driven(driven_low),
-      .out(out_low),
-      .out_reference(reference_out_low),
+      .out(bus_low),
+      .out_reference(reference_bus_low),
       .checks(low_checks),
       .failures(low_failures)
   );
@@ -155,6 +224,16 @@ module channel_bench;
   always @(negedge en) en_fall_at = $realtime;
   always @(negedge ready) ready_fall_at = $realtime;
   always @(posedge ready) ready_rise_at = $realtime;
+  always @(posedge drive) drive_rise_at = $realtime;
+  always @(posedge driven_high) driven_rise_at = $realtime;
+
+  // Count every rise of out_driven while drive is not high
+  always @(driven_high, driven_low, drive)
+    if (armed && drive !== 1'b1 && (driven_high !== 1'b0 || driven_low !== 1'b0)) begin
+      driven_without_drive++;
+      $display("FAIL out_driven %b and %b with drive %b at %0.3f us", driven_high, driven_low, drive,
+               $realtime / 1000.0);
+    end
 
   task automatic check(input string name, input bit ok, input string detail);
     checks++;
@@ -167,24 +246,29 @@ module channel_bench;
   endtask
 
   function automatic string outputs();
-    return $sformatf("en %b settle %b ready %b, out_driven %b and %b at %0.3f us", en, settle,
-                     ready, driven_high, driven_low, $realtime / 1000.0);
+    return $sformatf("en %b drive %b settle %b ready %b, out_driven %b and %b at %0.3f us", en,
+                     drive, settle, ready, driven_high, driven_low, $realtime / 1000.0);
+  endfunction
+
+  function automatic logic [3:0] state();
+    return {en, drive, settle, ready};
   endfunction
 
   function automatic bit powered_down();
-    return {en, settle, ready} === 3'b010;
+    return state() === 4'b0010;
   endfunction
 
   function automatic bit released();
     return driven_high === 1'b0 && driven_low === 1'b0;
   endfunction
 
-  // State expected after a given edge of a wake-up
-  function automatic logic [2:0] expected_state(input int edge_count);
-    if (edge_count < EN_EDGE) return 3'b010;
-    if (edge_count < SETTLE_EDGE) return 3'b110;
-    if (edge_count < READY_EDGE) return 3'b100;
-    return 3'b101;
+  // State expected after a given edge of a wake-up, as en, drive, settle and ready
+  function automatic logic [3:0] expected_state(input int edge_count);
+    if (edge_count < EN_EDGE) return 4'b0010;
+    if (edge_count < DRIVE_EDGE) return 4'b1010;
+    if (edge_count < SETTLE_EDGE) return 4'b1110;
+    if (edge_count < READY_EDGE) return 4'b1100;
+    return 4'b1101;
   endfunction
 
   // Place stimulus a given time after a rising clock edge
@@ -194,31 +278,36 @@ module channel_bench;
   endtask
 
   // Follow a wake-up edge by edge from its request, which comes between edges
-  task automatic wake(input string name, input real requested_at);
-    int en_at, settle_at, ready_at, wrong_at;
-    logic [2:0] wrong_state;
+  // first_edge is the count of the next edge, 2 where one edge has been taken already.
+  task automatic wake(input string name, input real requested_at, input int first_edge = 1);
+    int en_at, drive_at, settle_at, ready_at, wrong_at;
+    logic [3:0] wrong_state;
     bit settle_held;
-    real delay;
+    real delay, driver_delay;
     string order;
 
     en_at = -1;
+    drive_at = -1;
     settle_at = -1;
     ready_at = -1;
     wrong_at = -1;
     settle_held = 1'b0;
     ready_rise_at = -1.0;
-    for (int edge_count = 1; edge_count <= READY_EDGE + 3; edge_count++) begin
+    drive_rise_at = -1.0;
+    driven_rise_at = -1.0;
+    for (int edge_count = first_edge; edge_count <= READY_EDGE + 3; edge_count++) begin
       @(posedge clk);
       #1;
       if (en_at < 0 && en === 1'b1) begin
         en_at = edge_count;
         settle_held = settle === 1'b1;
       end
+      if (drive_at < 0 && drive === 1'b1) drive_at = edge_count;
       if (settle_at < 0 && settle === 1'b0) settle_at = edge_count;
       if (ready_at < 0 && ready === 1'b1) ready_at = edge_count;
-      if (wrong_at < 0 && {en, settle, ready} !== expected_state(edge_count)) begin
+      if (wrong_at < 0 && state() !== expected_state(edge_count)) begin
         wrong_at = edge_count;
-        wrong_state = {en, settle, ready};
+        wrong_state = state();
       end
     end
 
@@ -226,6 +315,16 @@ module channel_bench;
           $sformatf("edge %0d, expected %0d", en_at, EN_EDGE));
     check({name, ": settle held while en rises"}, settle_held,
           $sformatf("settle %b at edge %0d", settle_held, en_at));
+    check({name, ": drive after DRIVE_CYCLES"}, en_at > 0 && drive_at - en_at == DRIVE_CYCLES,
+          $sformatf("edges %0d to %0d, expected %0d clocks", en_at, drive_at, DRIVE_CYCLES));
+    driver_delay = channel_high.driver_delay_s * 1e9;
+    check({name, ": out_driven follows drive after the driver delay"},
+          drive_rise_at >= 0 && driven_rise_at >= 0
+          && driven_rise_at - drive_rise_at >= driver_delay - 0.01
+          && driven_rise_at - drive_rise_at <= driver_delay + 0.01
+          && driven_high === 1'b1 && driven_low === 1'b1,
+          $sformatf("%0.3f ns after drive, expected %0.3f ns", driven_rise_at - drive_rise_at,
+                    driver_delay));
     check({name, ": settle held for RESET_CYCLES"}, en_at > 0 && settle_at - en_at == RESET_CYCLES,
           $sformatf("edges %0d to %0d, expected %0d clocks", en_at, settle_at, RESET_CYCLES));
     check({name, ": ready after READY_CYCLES more"},
@@ -235,7 +334,7 @@ module channel_bench;
           $sformatf("edge %0d, expected %0d", ready_at, READY_EDGE));
     order = "every edge";
     if (wrong_at >= 0)
-      order = $sformatf("edge %0d gave en settle ready %b, expected %b", wrong_at, wrong_state,
+      order = $sformatf("edge %0d gave en drive settle ready %b, expected %b", wrong_at, wrong_state,
                         expected_state(wrong_at));
     check({name, ": states in order"}, wrong_at < 0, order);
     delay = ready_rise_at - requested_at;
@@ -299,6 +398,26 @@ module channel_bench;
     wake({name, ": restart"}, $realtime);
   endtask
 
+  // Clear the synchronizer alone for less than a clock while enable stays high
+  // This is what a runt low pulse on enable does when it reaches the
+  // synchronizer's clear but not the state register's. The forced flops keep
+  // their low level after the release until the next clock.
+  task automatic runt_clear(input string name, input time width);
+    real released_at;
+    force dut.request_meta = 1'b0;
+    force dut.request = 1'b0;
+    #(width);
+    release dut.request_meta;
+    release dut.request;
+    released_at = $realtime;
+    check({name, ": enable still high"}, enable === 1'b1, outputs());
+    @(posedge clk);
+    #1;
+    check({name, ": power-down at the next clock"}, powered_down(), outputs());
+    check({name, ": out_driven low"}, released(), outputs());
+    wake({name, ": restart"}, released_at, 2);
+  endtask
+
   // Go a given number of edges into a wake-up, to the middle of a state
   task automatic go_into(input int edges);
     after_edge(300);
@@ -309,15 +428,15 @@ module channel_bench;
 
   // Go into the middle of a state and check that it was reached
   task automatic reach(input string name, input string state_name, input int edges,
-                       input logic [2:0] state);
+                       input logic [3:0] expected);
     go_into(edges);
-    check({name, ": reached ", state_name}, {en, settle, ready} === state, outputs());
+    check({name, ": reached ", state_name}, state() === expected, outputs());
   endtask
 
   // Drop enable in the middle of a state, hold power-down, then follow the restart
   task automatic drop_in(input string name, input string state_name, input int edges,
-                         input logic [2:0] state);
-    reach(name, state_name, edges, state);
+                         input logic [3:0] expected);
+    reach(name, state_name, edges, expected);
     drop_enable(name, 1'b1, 1'b0);
     stay_down(name, 3);
     after_edge(300);
@@ -349,17 +468,22 @@ module channel_bench;
   // Hold ready while the output checkers watch
   task automatic hold_ready(input string name, input time duration);
     #(duration);
-    check({name, ": ready held"}, {en, settle, ready} === 3'b101, outputs());
+    check({name, ": ready held"}, state() === 4'b1101, outputs());
   endtask
 
   // Print the figures and end
   task automatic finish_run();
+    int conflicts;
     check_high.close();
     check_low.close();
     checks += high_checks + low_checks;
     failures += high_failures + low_failures;
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
+    conflicts = conflicts_high + conflicts_low + reference_conflicts_high + reference_conflicts_low;
+    check("no bus conflict", conflicts == 0, $sformatf("%0d conflicts", conflicts));
+    check("out_driven only while drive is high", driven_without_drive == 0,
+          $sformatf("%0d rises without drive", driven_without_drive));
+    $display("channel_checks = %0d", checks);
+    $display("channel_failures = %0d", failures);
     $finish;
   endtask
 
@@ -379,10 +503,11 @@ module channel_bench;
     // already low at time 0 gives the registers no edge (the reset test
     // covers that start).
     #100;
+    // The bus is judged from 1 ns after the reset, once the models have seen drive fall.
     rst_n = 1'b0;
     enable = 1'b0;
-    armed = 1'b1;
     #1;
+    armed = 1'b1;
     check("reset: power-down", powered_down(), outputs());
     after_edge(200);
     rst_n = 1'b1;
@@ -410,6 +535,17 @@ module channel_bench;
     short_disable("glitch of 20 ns", 20);
     hold_ready("glitch of 20 ns", 5000);
 
+    // Runt low pulses that clear only the synchronizer, in ready and in settle with drive high
+    after_edge(300);
+    runt_clear("runt clear in ready", 400);
+    hold_ready("runt clear in ready", 5000);
+    after_edge(250);
+    drop_enable("runt clear in settle: start", 1'b1, 1'b1);
+    reach("runt clear in settle", "settle with drive", EN_EDGE + (DRIVE_CYCLES + RESET_CYCLES) / 2,
+          4'b1110);
+    runt_clear("runt clear in settle", 400);
+    hold_ready("runt clear in settle", 5000);
+
     // Drop enable in ready
     after_edge(250);
     drop_enable("drop in ready", 1'b1, 1'b1);
@@ -428,12 +564,15 @@ module channel_bench;
     end
 
     // Drop enable in settle
-    drop_in("drop in settle", "settle", EN_EDGE + RESET_CYCLES / 2, 3'b110);
+    drop_in("drop in settle before drive", "settle", EN_EDGE + DRIVE_CYCLES / 2, 4'b1010);
+    after_edge(250);
+    drop_enable("drop in settle before drive: end", 1'b1, 1'b1);
+    drop_in("drop in settle", "settle", EN_EDGE + RESET_CYCLES / 2, 4'b1110);
 
     // Drop enable in wait
     after_edge(250);
     drop_enable("drop in settle: end", 1'b1, 1'b1);
-    drop_in("drop in wait", "wait", SETTLE_EDGE + READY_CYCLES / 2, 3'b100);
+    drop_in("drop in wait", "wait", SETTLE_EDGE + READY_CYCLES / 2, 4'b1100);
     hold_ready("drop in wait: restart", 5000);
 
     // Reset in ready
@@ -455,13 +594,13 @@ module channel_bench;
     // Reset in settle
     after_edge(250);
     drop_enable("reset in settle: start", 1'b1, 1'b1);
-    reach("reset in settle", "settle", EN_EDGE + RESET_CYCLES / 2, 3'b110);
+    reach("reset in settle", "settle", EN_EDGE + RESET_CYCLES / 2, 4'b1110);
     reset_in("reset in settle", 1'b1, 1'b0);
 
     // Reset in wait
     after_edge(250);
     drop_enable("reset in wait: start", 1'b1, 1'b1);
-    reach("reset in wait", "wait", SETTLE_EDGE + READY_CYCLES / 2, 3'b100);
+    reach("reset in wait", "wait", SETTLE_EDGE + READY_CYCLES / 2, 4'b1100);
     reset_in("reset in wait", 1'b1, 1'b0);
     hold_ready("reset in wait: restart", 5000);
 

@@ -29,9 +29,14 @@ else
 fi
 
 # Read each log case, which states in its first line whether it must pass
+# A bus bench case is read for the bus bench's figures, any other for the channel bench's.
 for case_file in tests/cases/logic_log_*.txt; do
   expected=$(sed -n '1s/^# expect //p' "$case_file")
-  sh logic/check_figures.sh "$case_file" failures checks:positive >"$work/case.log" 2>&1
+  case "$case_file" in
+    *logic_log_bus_*) names="bus_failures bus_checks:positive" ;;
+    *) names="channel_failures channel_checks:positive" ;;
+  esac
+  sh logic/check_figures.sh "$case_file" $names >"$work/case.log" 2>&1
   status=$?
   case "$expected" in
     pass) test "$status" -eq 0; record $? "$case_file (expected to pass)" ;;
