@@ -101,6 +101,33 @@ def known_release():
     return problems, f"release settling {release * 1e6:.3f} us, {crossings} crossing"
 
 
+def bus_resolution():
+    # One driver at a time, the held charge moved by the leakage, and the conflicts counted once armed
+    vvp = OUT / "channel_bus_tb.vvp"
+    compile_command = ["iverilog", "-g2012", "-Wall", "-s", "channel_bus_tb", "-o", str(vvp),
+                       str(ROOT / "model" / "channel_bus.sv"), str(ROOT / "model" / "channel_bus_tb.sv")]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        return [f"iverilog failed: {result.stderr.strip()[-200:]}"], ""
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            figures[words[0].strip()] = float(words[1])
+    expected = {"bus_a": (0.5, 1e-9), "bus_a_moved": (0.7, 1e-9), "held_change_mv": (0.1, 0.001),
+                "bus_b": (1.2, 1e-9), "conflicts": (2, 0)}
+    problems = []
+    if result.returncode != 0:
+        problems.append(f"vvp exited with {result.returncode}")
+    for name, (value, tolerance) in expected.items():
+        if name not in figures:
+            problems.append(f"no {name}")
+        elif abs(figures[name] - value) > tolerance:
+            problems.append(f"{name} = {figures[name]:g}, expected {value:g} +- {tolerance:g}")
+    return problems, ", ".join(f"{name} {value:g}" for name, value in figures.items())
+
+
 def main():
     if not VVP.is_file():
         print(f"FAIL {VVP} is missing; run make model")
@@ -110,6 +137,7 @@ def main():
         ("known parameters", known_wakeup),
         ("known release", known_release),
         ("bus left at 1.2 V", bus_start),
+        ("bus resolution", bus_resolution),
         ("missing file", lambda: expect_failure(CASES / "model_params_missing.txt", "missing")),
     ]
     for name in ["garbled", "truncated", "two_values", "unknown", "no_release_tau"]:
