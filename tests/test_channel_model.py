@@ -49,7 +49,7 @@ def known_wakeup():
         problems.append(f"bus at 205 us = {final:.5f} V, expected 0.901 +- 0.0005")
     drive_rise = measure.crossing(time, wave["drive"], 0.5, 0.0, 1)
     driven_rise = measure.crossing(time, wave["out_driven"], 0.5, 0.0, 1)
-    if abs(drive_rise - 17.5e-6) > 0.01e-6 or abs(driven_rise - drive_rise - 0.5e-6) > 0.01e-6:
+    if abs(drive_rise - 17.5e-6) > 0.005e-6 or abs(driven_rise - drive_rise - 0.5e-6) > 0.005e-6:
         problems.append(f"drive rises at {drive_rise * 1e6:.3f} us and out_driven at "
                         f"{driven_rise * 1e6:.3f} us, expected 17.5 us and 0.5 us later")
     if measure.value_at(time, wave["bus"], driven_rise - 0.02e-6) != 0.0:

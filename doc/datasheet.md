@@ -112,9 +112,9 @@ A supply step during a burst is therefore seen for about 30 us. Keep `vdd` quiet
 
 ## Channel model
 
-`model/channel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations, and runs in Icarus. Its ports are those of the channel with the sequencer outside it: `elp`, `eln`, `vdd` and `iref` as reals, `en` and `settle` as logic, and `vmid`, `out` and `idd` as reals, with `out_driven` low while the output is high-impedance. Time is in ns, voltages in V and currents in A. It carries the gain of C1/C2 with its finite loop gain, the band edges, the output offset, the fast-settle reset and the kick of its release, the mid-rail start-up, the driver's delay, slew and settling into 200 pF, the supply current in each state and the high-impedance output in power-down. The equations are in `doc/model_records.md`.
+`model/channel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations, and runs in Icarus. Its ports are those of the channel with the sequencer outside it: `elp`, `eln`, `vdd`, `iref` and the bus level `bus` as reals, `en`, `drive` and `settle` as logic, and `vmid`, `out`, `leak` and `idd` as reals, with `out_driven` high while the driver holds the bus. Time is in ns, voltages in V and currents in A. The model never drives the bus itself. Your testbench resolves it from the `out` of the one model whose `out_driven` is high and otherwise holds its charge, moved by the `leak` outputs (`model/channel_bus.sv` does this for two models and counts two drivers at once, or an unknown `out_driven`, as a conflict). A model's `out` follows `bus` while it does not drive, and its driver starts from the bus level it finds when it takes the bus, `driver_delay_s` after `drive` rises. It carries the gain of C1/C2 with its finite loop gain, the band edges, the output offset, the fast-settle reset and the kick of its release, the mid-rail start-up, the driver's delay, slew and settling into 200 pF, the supply current in each state and the high-impedance output in power-down. The equations are in `doc/model_records.md`.
 
-You give its parameters as `name value` lines in a file named by `+model_params=FILE`. A missing or garbled file stops the simulation. Without the plusarg the model takes the tt parameters. The `model` bench of `signoff/mamey_lead.toml` extracts them at each corner from block benches of the channel, simulated through the corner's models with the driver's extracted netlist, and writes the file. A few of them, from `signoff run signoff/mamey_lead.toml` of this release:
+You give its parameters as `name value` lines in a file named by `+model_params=FILE`. A missing or garbled file stops the simulation. Without the plusarg the model takes the tt parameters, whose table `model/defaults.py` types out from the parameter file of the tt run. The `model` bench of `signoff/mamey_lead.toml` extracts them at each corner from block benches of the channel, simulated through the corner's models with the driver's extracted netlist, and writes the file. A few of them, from `signoff sim signoff/mamey_lead.toml model --corner C` at each corner with the sequencer's `drive` in the decks:
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
@@ -124,27 +124,27 @@ You give its parameters as `name value` lines in a file named by `+model_params=
 | Fast-settle time constant `settle_tau_s` (us) | 1.51 | 2.33 | 1.21 | 1.26 |
 | Release kick `release_kick_v` (mV) | 10.1 | 8.0 | 13.1 | 10.2 |
 | Release decay `release_tau_s` (us) | 3.19 | 3.75 | 2.91 | 3.05 |
-| Driver delay `driver_delay_s` (us) | 0.63 | 0.94 | 0.51 | 0.55 |
-| Driver slew `driver_slew_v_per_s` (V/us) | 2.52 | 1.75 | 3.10 | 2.50 |
-| Driver time constant `driver_tau_s` (ns) | 114 | 112 | 122 | 112 |
+| Driver delay after `drive` `driver_delay_s` (us) | 0.60 | 0.79 | 0.45 | 0.52 |
+| Driver slew `driver_slew_v_per_s` (V/us) | 2.26 | 1.75 | 2.80 | 2.19 |
+| Driver time constant `driver_tau_s` (ns) | 115 | 120 | 123 | 112 |
 | Active current `idd_amp_a` (uA) | 177.7 | 158.8 | 194.2 | 179.7 |
 | Power-down current `idd_off_a` (nA) | 0.6 | 0.03 | 114 | 243 |
 
 The same bench runs the model's wake-up with the sequencer in Icarus and the transistor channel's wake-up in ngspice, at both electrode offsets, with the offset moved from the opposite extreme while the channel is off and the bus held at 0 V until `enable`. It compares them on two times, each measured by one function for both waveforms:
 
-- The wake-up time is the time from the rise of `enable` until `out` stays within 0.7 V of its value 200 us after `enable`. At power-up the driver follows the OTA output, which rests near `vdd`, before the OTA slews down, so `out` overshoots by up to 0.6 V and swings through its final value. Bands of 0.6 V, 50 mV, 20 mV and 2 mV were tried and are crossed up to nine times, while 0.7 V is crossed once by every waveform at every corner. This time covers the synchronizer, the bias and driver start and the slew.
+- The wake-up time is the time from the rise of `enable` until `out` stays within 2 mV of its value 200 us after `enable`, the time of its last entry into that band. The driver takes the bus at `drive`, 12.5 us after `enable`, and the output leaves the band again on the release kick, so this time ends after the fall of `settle`.
 - The release settling time is the time from the fall of `settle` until `out` stays within 2 mV of its value 200 us after `enable`. Every waveform crosses the 2 mV band edge once after the peak of the release kick.
 
 | Corner | Wake-up, model and transistors, -0.3 V (us) | +0.3 V (us) | `wakeup_error_pct` | Release settling, -0.3 V (us) | +0.3 V (us) | `release_error_pct` |
 |---|---|---|---|---|---|---|
-| tt | 3.209 and 3.214 | 3.209 and 3.214 | 0.16 | 5.29 and 5.24 | 5.29 and 5.24 | 1.0 |
-| ss_cold | 8.579 and 8.007 | 3.501 and 3.419 | 7.15 | 5.68 and 5.02 | 4.87 and 5.38 | 13.2 |
-| ff_hot | 3.114 and 3.107 | 3.114 and 3.107 | 0.22 | 5.60 and 5.56 | 5.60 and 5.56 | 0.8 |
-| fs_hot | 3.104 and 3.098 | 3.104 and 3.098 | 0.21 | 5.08 and 5.05 | 5.08 and 5.05 | 0.5 |
+| tt | 37.796 and 37.745 | 37.795 and 37.746 | 0.13 | 5.29 and 5.24 | 5.29 and 5.24 | 0.97 |
+| ss_cold | 38.192 and 37.523 | 37.377 and 37.887 | 1.78 | 5.69 and 5.02 | 4.87 and 5.38 | 13.3 |
+| ff_hot | 38.103 and 38.064 | 38.103 and 38.064 | 0.10 | 5.60 and 5.56 | 5.60 and 5.56 | 0.71 |
+| fs_hot | 37.580 and 37.554 | 37.580 and 37.554 | 0.07 | 5.08 and 5.05 | 5.08 and 5.05 | 0.53 |
 
-The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The ss_cold figure of the release settling has the least margin, because the model's two offsets differ in the opposite sense to those of the transistors.
+These figures are from `signoff sim signoff/mamey_lead.toml model --corner C` at each corner, the transistor times from the schematic with the extracted driver. The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The ss_cold figure of the release settling has the least margin, because the model's two offsets differ in the opposite sense to those of the transistors. The bench also prints `default_difference_pct`, the largest relative difference of the extracted parameters from the model's defaults: 0.000% at tt, and about 100% at the other corners (`preamp_low_v` at ss_cold, `idd_off_a` hot), so pass the corner's parameter file when you simulate another corner.
 
-Records too long for the transistors run on the model with its tt parameters and are not CI rows. `make model-flatness` drives a 1 s sine at each frequency from 0.5 Hz to 150 Hz and reads the gain within 0.017 dB of its 20 Hz value (39.925 dB). `make model-bursts` runs 40 bursts with `enable` toggled at random intervals from a fixed seed and reads a worst error at `ready` of 0.131 mV, with `out_driven` low throughout every power-down. Both are in `doc/model_records.md`.
+Records too long for the transistors run on the model with its tt parameters and are not CI rows. `make model-flatness` drives a 1 s sine at each frequency from 0.5 Hz to 150 Hz and reads the gain within 0.017 dB of its 20 Hz value (39.925 dB). `make model-bursts` runs 40 bursts with `enable` toggled at random intervals from a fixed seed and reads a worst error at `ready` of 0.131 mV, with `out_driven` low throughout every power-down (both rerun with the model that has `drive` and the bus input). Both are in `doc/model_records.md`.
 
 ## Sequencer implementation
 
@@ -160,7 +160,7 @@ The sequencer is synthesisable SystemVerilog (`rtl/sequencer.sv`). `make flow` r
 
 The clock period is 1 us, so setup never binds. `rst_n` and `enable` reach only the asynchronous clears, and their release is free of the clock because the synchronizer's first stage takes any metastability, so the constraints bound them to 10 ns and leave out their hold checks.
 
-The `logic` bench drives the channel model from the sequencer and checks `en`, `settle` and `ready` against the model's output: `ready` is high only while `out` is driven and within 2 mV of a reference model that stays awake, the counts are exact, a short disable drops `ready` and `en` within 100 ns and restarts the sequence, and `enable` and `rst_n` dropped in every state return it to power-down. It made 298 checks with 0 failures. A reset test in Icarus starts five sequencers from unknown state and found no unknown output after reset.
+The `logic` bench drives the channel model from the sequencer and checks `en`, `drive`, `settle` and `ready` against the model's output: `ready` is high only while the bus is driven and within 2 mV of a reference model that stays awake, the counts are exact, `drive` rises DRIVE_CYCLES clocks after `en` and falls with it, `out_driven` follows `drive` after the driver delay, a short disable drops `ready` and `en` within 100 ns and restarts the sequence, and `enable` and `rst_n` dropped in every state return it to power-down. A forced low on the synchronizer alone for 400 ns, with `enable` held high (what a runt low pulse on `enable` can do), returns the sequencer to power-down at the next clock and lets go of the bus, and the wake-up that follows is clean. A second bench runs two sequencers and two channel models on one bus in alternating bursts, and checks that each burst reads its own channel and that each release leaves its level on the bus for the other driver to start from. `sh logic/logic_bench.sh` made 442 checks (393 in the channel bench and 49 in the bus bench) with 0 failures. A reset test in Icarus starts five sequencers from unknown state and found no unknown output after reset.
 
 ## Area
 

@@ -296,27 +296,31 @@ The settle interval was then lengthened at the expense of the wait, which leaves
 | fs_hot_1v62 | 0.106 | 0.107 |
 
 
+### A runt clear of the synchronizer left the channel on the bus
+The channel bench forces `request_meta` and `request` low for 400 ns with `enable` held high, once in ready and once in settle after `drive`, which is what a runt low pulse on `enable` does when it clears the synchronizer and not the state register. On the sequencer before `drive` (the commit before it, compiled with a copy of the bench in which the driver is enabled by `en`), the state register stayed in ready and in settle, `en` and `out_driven` stayed high at the next clock, and the wake-up that followed skipped the synchronizer. That copy counted 60 failures in 391 checks: 13 in the two runt cases, one where the settle case was reached in the wrong state, and 46 from the missing `drive` itself. With every state falling back to power-down at the next clock while `request` is low, the same cases pass, and `tests/faults/sequencer_lost_sync_stage.patch` applied to a copy still gives 66 failures in 442 checks.
+
+### Bus conflict counted at the reset
+The first run of the channel bench with the bus resolved from `out_driven` counted one conflict on each channel at 0.1 us. The bench armed its checks at the same instant as it asserted `rst_n`, while the models still showed the sequencer's unknown `drive` as an unknown `out_driven`. The bench now arms them 1 ns after the reset.
+
+### A wait on a function's result never woke
+The first bus bench waited for `drive` and `ready` through a function that picks the channel, and stopped on its watchdog at 2 ms with one check made. Icarus does not wake a `wait` on the result of a function call, so the bench waits on the signals themselves.
+
 ## Real-number model
 
 The model (`model/channel_model.sv`) takes its parameters from `model/model_bench.py`, the command bench `model` of `signoff/mamey_lead.toml`, which also compares its wake-up time with that of the transistors. Its equations, parameters and records are described in `doc/model_records.md`.
 
 ### Wake-up time and its band
-The wake-up time is the time from the rise of `enable` at 5 us until `out` enters, for the last time, a band of plus or minus 0.7 V around its own value 200 us after `enable`. `model/measure.py` measures it with one function for both waveforms. In both runs the bus starts at 0 V. In ngspice the other driver of `benches/fixture.spice` holds it at 0 V through 10 kOhm until `enable`, and in Icarus the model's own bus starts at 0 V and holds its charge until the driver takes it.
+The wake-up time is the time from the rise of `enable` at 5 us until `out` stays within 2 mV of its own value 200 us after `enable`, the wake-up accuracy of the specification. A waveform may cross the band edge many times, and the wake-up time is the time of its last entry. `model/measure.py` measures it with one function for both waveforms. In both runs the bus starts at 0 V. In ngspice the other driver of `benches/fixture.spice` holds it at 0 V through 10 kOhm until `enable`, and in Icarus `model/channel_bus.sv` holds it from 0 V until the model's driver takes it.
 
-The band is this wide because the transistor output overshoots at every corner. In power-down the OTA output rests near `vdd` (1.79 V at tt), and when `en` rises the driver follows it up faster than the OTA slews down to `vmid`. The output peaks up to 605 mV over its final value (ff_hot, +0.3 V) and rings through its final value at tt with -0.3 V. A narrower band is therefore crossed several times, as the counts below show. They come from the transistor wake-up of the first development run of the bench (`signoff sim` of a development copy of the configuration, extracted driver), with the crossings of either band edge counted after `enable`.
+The driver takes the bus at `drive`, 12.5 us after `enable`, once the preamplifier output follows `vmid`, and the output enters the band within about 1 us. It leaves the band on the kick of the fast-settle release at 37.5 us and enters it for the last time about 5 us later, so the wake-up time is 37.4 us to 38.2 us at every corner and offset, and it includes the release settling below. The transistor waveforms cross the band edge 3 or 5 times after `enable` and the model's 3 or 5 times (runs recorded in Channel model, section Wake-up against the transistors). The bench prints the crossings of each waveform (`crossings_model_neg` and so on) and exits with an error when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us.
 
-| Corner, offset | Overshoot | 0.6 V | 50 mV | 20 mV | 2 mV |
-|---|---|---|---|---|---|
-| tt, -0.3 V | 462 mV | 1 | 5 | 5 | 7 |
-| tt, +0.3 V | 495 mV | 1 | 3 | 5 | 9 |
-| ss_cold, -0.3 V | 0 mV | 1 | 1 | 1 | 1 |
-| ss_cold, +0.3 V | 179 mV | 1 | 3 | 3 | 1 |
-| ff_hot, -0.3 V | 579 mV | 1 | 5 | 3 | 3 |
-| ff_hot, +0.3 V | 605 mV | 3 | 3 | 3 | 5 |
-| fs_hot, -0.3 V | 371 mV | 1 | 5 | 5 | 3 |
-| fs_hot, +0.3 V | 398 mV | 1 | 5 | 5 | 3 |
+An earlier definition timed `out` into a band of 0.7 V, because the driver then took the bus at `en` and followed the OTA output down from near `vdd`, which overshot the final value by up to 605 mV. That band saw only the first rise of the bus, and the design review (Review of the signed-off cut) found the model and the transistors 82% apart in their time to reach 2 mV at tt. With the driver enabled by `drive`, the bus rises once to its final value, and the 2 mV band is used.
 
-The band of 0.7 V is the narrowest round value that stays clear of the largest overshoot, and it is under the lowest final output (0.80 V at ss_cold), so every waveform starts outside it. The bench prints the crossings of each waveform (`crossings_model_neg` and so on) and exits with an error when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us. Note that with this band the figure measures the start of the channel (the sequencer's 2.5 us to `en`, the bias and driver start and the slew of the bus), and at ss_cold with -0.3 V the time during which the follower loop is open. The settling to 2 mV is judged by the `wakeup` bench, and the model's settling by the release settling time below.
+### Driver delay timed from drive
+The `settle` deck of the bench had the channel's `drive` net without a source once the port was added, so it was given its own source, rising at 15 us, 10 us after `en` as in the sequence. `driver_delay_s` is now timed from the rise of `drive`, and the 10 mV step for `driver_tau_s` moved from 15 us to 20 us, after the driver has taken the bus. The supply current in fast-settle is averaged from 21 us. At tt the delay reads 0.597 us against 0.629 us from `en`, and the slew 2.26 V/us against 2.52 V/us, because the driver now starts with its bias already settled and its input at `vmid`.
+
+### Driver start 10 ns late
+The first model with `drive` raised `out_driven` 0.510 us after `drive` with a delay of 0.5 us in the known-answer parameters, one 10 ns step late. The step that should land on the end of the delay compared times in seconds, and the rounding put it a few femtoseconds short. The model keeps the time of the rise of `drive` in ns and allows 1 ps, and `tests/test_channel_model.py` holds the delay to 5 ns.
 
 ### Release settling time
 The bench also compares model and transistors on the settling after the fast-settle release, in the same two wake-up runs. The release settling time is the time from the fall of `settle` until `out` stays within 2 mV of its own value 200 us after `enable`, the wake-up accuracy of the specification. With RESET_CYCLES of 30 and READY_CYCLES of 14 in `rtl/sequencer.sv`, `settle` falls 32.5 us and `ready` rises 46.5 us after `enable`. The fall of `settle` is taken at half its swing from the sequencer waveform of each run, and the bench fails when either run lacks it. Before the release the output is already inside the band, and it leaves the band on the kick of the fast-settle switches. `model/measure.py` therefore counts the crossings of the band edge from the peak of the kick, with the same function for both waveforms. The bench prints them (`release_crossings_model_neg` and so on) and fails unless each is exactly one. `release_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor.
