@@ -49,9 +49,10 @@ def known_wakeup():
         problems.append(f"bus at 205 us = {final:.5f} V, expected 0.901 +- 0.0005")
     drive_rise = measure.crossing(time, wave["drive"], 0.5, 0.0, 1)
     driven_rise = measure.crossing(time, wave["out_driven"], 0.5, 0.0, 1)
-    if abs(drive_rise - 17.5e-6) > 0.005e-6 or abs(driven_rise - drive_rise - 0.5e-6) > 0.005e-6:
+    # The waveform is written every 10 ns, so a rise at 17.5 us reads 17.505 us
+    if abs(drive_rise - 17.505e-6) > 0.002e-6 or abs(driven_rise - drive_rise - 0.5e-6) > 0.005e-6:
         problems.append(f"drive rises at {drive_rise * 1e6:.3f} us and out_driven at "
-                        f"{driven_rise * 1e6:.3f} us, expected 17.5 us and 0.5 us later")
+                        f"{driven_rise * 1e6:.3f} us, expected 17.505 us and 0.5 us later")
     if measure.value_at(time, wave["bus"], driven_rise - 0.02e-6) != 0.0:
         problems.append("the bus moved before the driver took it")
     if abs(measure.value_at(time, wave["idd"], 4e-6) - 1e-8) > 1e-12:
