@@ -78,7 +78,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} -840 -860 0 1 {name=MBD
 L=1
 W=20
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} -700 -860 0 0 {name=MBN
 L=1
 W=20
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,7 +106,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} -660 -540 0 1 {name=MND
 L=1
 W=10
-nf=1
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,7 +120,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 280 -200 0 0 {name=MT3
 L=1
 W=24
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -220,7 +220,7 @@ mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -860 0 0 {name=ML1
 L=2
 W=1.2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -234,7 +234,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -860 0 1 {name=ML2
 L=2
 W=1.2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -275,8 +275,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -320 -540 0 0 {name=MT1
 L=1
-W=7.6
-nf=1
+W=7.7
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -306,7 +306,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MS
 L=0.5
 W=24
-nf=12
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -320,7 +320,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 1 {name=MND1
 L=0.5
 W=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -348,7 +348,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 1 {name=MD3
 L=1
 W=2
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -362,7 +362,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -200 0 0 {name=MX3
 L=1
 W=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -376,7 +376,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 -200 0 1 {name=MX4
 L=1
 W=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,7 +390,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -880 -200 0 0 {name=MD4
 L=1
 W=2
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -460,7 +460,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} -560 320 0 0 {name=MT2
 L=1
 W=10
-nf=1
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -502,7 +502,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 40 200 0 0 {name=MNL
 L=1
 W=10.8
-nf=1
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
