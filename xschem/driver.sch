@@ -8,7 +8,9 @@ T {Feedforward-compensated output driver} -1500 -1160 0 0 0.5 0.5 {}
 T {Local enable
 complement} -1340 -960 0 0 0.25 0.25 {}
 T {Bias mirror from ib. gm1, Av and gmf all come
-from this mirror, so the zero tracks the output pole} -1100 -1080 0 0 0.25 0.25 {}
+from this mirror, so the zero tracks the output pole.
+Equal fingers of 4 um (pfets) and 0.77 um (nfets),
+so MT1 is ten fingers, 7.7} -1100 -1080 0 0 0.25 0.25 {}
 T {Clamps MKIB and MKNB
 turn the mirror off
 in power-down} -1100 -380 0 0 0.25 0.25 {}

@@ -13,11 +13,11 @@ mamey-lead is a duty-cycled biopotential channel for a SKY130 microcontroller. I
  clk, rst_n, enable ──► sequencer ──► en, settle to the blocks, ready to the MCU
 ```
 
-The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation after Chan and Chen (Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003, Sections IV and V). A wide-band voltage amplifier with cascodes and cross-coupled negative-impedance loads drives a feedforward transconductor, which places a left-half-plane zero on the output pole of the 200 pF load, so a Miller capacitor of 4 pF is enough. The driver is drawn in Magic and occupies 8588 um2 (`doc/driver_layout.png`). The preamplifier is a capacitive-feedback amplifier after Harrison and Charles (A Low-Power Low-Noise CMOS Amplifier for Neural Recording Applications, IEEE Journal of Solid-State Circuits, 2003). Its C1 of about 50 pF (300 MIM units) and one lvt pfet fast-settle switch on each OTA input keep the shot and thermal noise of the input junctions at 85 C inside the noise budget.
+The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation after Chan and Chen (Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003, Sections IV and V). A wide-band voltage amplifier with cascodes and cross-coupled negative-impedance loads drives a feedforward transconductor, which places a left-half-plane zero on the output pole of the 200 pF load, so a Miller capacitor of 4 pF is enough. The driver is drawn in Magic and occupies 8928.5 um2 (`doc/driver_layout.png`). The preamplifier is a capacitive-feedback amplifier after Harrison and Charles (A Low-Power Low-Noise CMOS Amplifier for Neural Recording Applications, IEEE Journal of Solid-State Circuits, 2003). Its C1 of about 50 pF (300 MIM units) and one lvt pfet fast-settle switch on each OTA input keep the shot and thermal noise of the input junctions at 85 C inside the noise budget.
 
 ## Results
 
-The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with the ports, the wake-up timing, the figures over the corners, the model and the main curves. The figures below come from `signoff run signoff/mamey_lead.toml` in this cut. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. The model rows compare the real-number model with those same netlists. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
+The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with the ports, the wake-up timing, the figures over the corners, the model and the main curves. The figures below come from `signoff run signoff/mamey_lead.toml` in this cut, apart from the driver rows (phase margin, settling, unity-gain bandwidth, hysteresis and follower range), which come from `signoff sim signoff/mamey_lead.toml` of their benches on the redrawn driver layout, one corner at a time. The other rows were not rerun after the redraw. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. The model rows compare the real-number model with those same netlists. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -29,13 +29,13 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
 | Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.927 | 39.933 | 39.921 | 39.872 |
 | Bus error after power-down (`burst.release_mv`) | 1 mV at most | 0.0009 | 0.0004 | 0.0020 | 0.0004 |
-| Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 79.9 | 81.3 | 79.0 | 78.8 |
-| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 78.0 to 83.2 over the four corners | | | |
-| Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.32 | 1.34 | 1.27 | 1.39 |
-| Driver settling, 10 mismatch samples | 2 us at most, own | 1.03 to 1.89 over the four corners | | | |
-| Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.49 | 3.57 | 3.20 | 2.96 |
+| Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 80.3 | 81.7 | 79.1 | 78.8 |
+| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 78.1 to 82.4 over the four corners | | | |
+| Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.28 | 1.31 | 1.23 | 1.33 |
+| Driver settling, 10 mismatch samples | 2 us at most, own | 1.08 to 1.75 over the four corners | | | |
+| Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.32 | 3.38 | 3.11 | 2.84 |
 | Preamplifier loop phase margin (`preamp_loop.phase_margin_deg`) | 60 deg at least | 107.0 | 110.5 | 107.5 | 109.3 |
-| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.037 to 0.050 over tt, ss_cold and ff_hot | | | |
+| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.036 to 0.047 over tt, ss_cold and ff_hot | | | |
 | CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 89.4 to 118.0 | | | |
 | Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.2 | | | |
 | Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | 0.16 | 7.15 | 0.22 | 0.21 |
@@ -43,7 +43,7 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Low band edge from the model bench (`model.fl_hz`) | 0.5 Hz at most, own | 0.034 | 0.029 | 0.451 | 0.487 |
 | High band edge from the model bench (`model.fh_hz`) | 5 kHz at least, own | 49.9 kHz | 42.4 kHz | 54.7 kHz | 52.1 kHz |
 | `ready` after `enable` falls in a short disable (`sequencer_cosim.ready_fall_ns`) | 100 ns at most, own | 2.95 | 2.95 | 2.95 | 2.95 |
-| Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.472 to 1.156 | | |
+| Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.476 to 1.252 | | |
 | Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.7 and 39.7 dB | 54.4 and 34.3 dB | 58.6 and 40.5 dB | 43.8 and 38.4 dB |
 | Out minus vmid after a 50 mV supply step, 10 us and 30 us later (`supply_step`) | none, stretch | 1.04 and 0.10 mV | 2.18 and 0.08 mV | 0.83 and 0.08 mV | 0.79 and 0.26 mV |
 
@@ -53,7 +53,7 @@ The sequencer's rows run once, with no process corner. The logic bench around th
 
 The noise figure comes from `.noise` in amplify mode with the fast-settle reset open. BSIM4 in ngspice gives the junctions no noise, so the `noise` bench adds a noise-only current at each OTA input: 2qI for the junction current and 4kT times the conductance of the switch junction, both read from the operating point less the gmin that ngspice adds, and 4kT times the conductance of a pseudo-resistor replica biased at the same node voltages. ngspice's devices are silent in transient, so the noise of the clocked wake-up is not simulated.
 
-`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and its phase margin over the four corners with a bench reference in place of the bias block. In this cut it read 79.85, 81.25, 78.99 and 78.78 deg at tt, ss_cold, ff_hot and fs_hot, its layout covers 8588 um2, and it ends SIGNOFF PASS.
+`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and its phase margin over the four corners with a bench reference in place of the bias block. On the redrawn layout it read 80.27, 81.68, 79.09 and 78.80 deg at tt, ss_cold, ff_hot and fs_hot, its layout covers 8928.5 um2, and it ends SIGNOFF PASS.
 
 Four planted faults are caught: a bias clamp of the wrong polarity by the gain row, a missing diode via in the driver layout by LVS, a pseudo-resistor chain wired short by the model's low band edge, and a lost synchronizer stage by the logic bench. `signoff/pending`, which `make test` prints, lists what is still open.
 
@@ -103,6 +103,6 @@ In the benches the sequencer runs in Icarus through ngspice's d_cosim (`spice/se
 
 The four leaf cells are drawn xschem schematics with a symbol each, and the SPICE files are hand-written. `spice/preamp_caps.py` types out the MIM arrays, and `make test` checks that `spice/preamp_caps.spice` equals what it writes.
 
-The driver layout is built by `layout/driver.tcl` from the kit's Magic device generators (`make layout` writes `build/layout/driver.gds`). Its pairs are split into common-centroid units, its voltage amplifier loads are interdigitated, and every matched group has a dummy at each end. The channel configuration simulates the extracted driver in every bench that holds it.
+The driver layout is built by `layout/driver.tcl` from the kit's Magic device generators (`make layout` writes `build/layout/driver.gds`). M1/M2, M3/M4, MC3/MC4 and MF1/MF2 are split into four units each in common centroid. The voltage amplifier loads (MD3, MD4, MX3, MX4) and the first-stage loads (ML1, ML2) are common-centroid fingers of one strip each, the bias mirrors (MBD, MBN, MT3 and MND, MT1, MT2, MNL) are interleaved fingers of equal width in one strip each, MND1 takes the two middle fingers of the sink strip MS, and every matched group has a dummy at each end. `doc/design_notes.md` lists every group as drawn. The channel configuration simulates the extracted driver in every bench that holds it.
 
 The benches are plain ngspice decks under `benches/`. Their measurements are in `benches/measure/`, and `tests/cases/` holds known-answer cases for them. The planted faults are patches under `tests/faults/`. The design review is in `doc/design_review.rst` and the failures met during design, with their causes and fixes, in `doc/design_notes.md`.

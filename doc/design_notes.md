@@ -157,7 +157,21 @@ A development run of the model bench's power-down deck with the bus held at vdd/
 
 The driver is drawn by `layout/driver.tcl` from the PDK's own Magic device generators, and `make layout` writes `build/layout/driver.gds`. `signoff run signoff/driver.toml` checks it (KLayout and Magic DRC, LVS, extraction with capacitance only) and judges the phase margin on the extracted netlist at tt, ss_cold, ff_hot and fs_hot. The picture `doc/driver_layout.png` is made by `make layout-png`.
 
-The devices stand in four rows above one another, with the Miller capacitor on top and the cascode bias divider on the right. Each device has its own guard ring, the rings of a row sit on one m1 rail, and every net leaves its devices on m2 straps, rises on short m3 stubs to an m4 track of its row and meets the other rows on an m3 trunk in the corridor on the left. The pairs M1/M2, M3/M4, MC3/MC4 and MF1/MF2 are each split into four units in the order ABBA, the VA loads are interdigitated (MD3 MD4 MX3 MX4 MD4 MD3), MS is split in two around its mirror diode MND1, and every matched group has a dummy at each end.
+The devices stand in four rows above one another: the bias row at the bottom, then the input row, the pfet row and the output row, with the Miller capacitor on top and the cascode bias divider on the right. The input, pfet and output rows hold the whole feedforward path (M3/M4 and MC3/MC4, the VA loads, MF1/MF2 and the MS strip), so fa and fb cross only two row pitches and ns stays inside the output row. Each device or strip has its own guard ring, the rings of a row sit on one m1 rail, and every net rises on short m3 stubs to an m4 track of its row and meets the other rows on an m3 trunk in the corridor on the left.
+
+| Group | Drawn as |
+|---|---|
+| M1/M2, M3/M4, MC3/MC4, MF1/MF2 | four units each, common centroid (ABBA) |
+| MD3, MD4, MX3, MX4 | one strip of twelve 0.5 um fingers, common centroid: MX3 MD4 MX4 MD3 MD3 MD4 MD4 MD3 MD3 MX4 MD4 MX3 |
+| ML1/ML2 | one strip of four 0.6 um fingers, common centroid: ML1 ML2 ML2 ML1 |
+| MBD, MBN, MT3 | one strip of sixteen 4 um fingers, interleaved by drain column |
+| MND, MT1, MT2, MNL | one strip of fifty 0.77 um fingers (13, 10, 13 and 14), interleaved by drain column |
+| MS with MND1 | one strip of twenty-six 1 um fingers, MND1 on the two middle fingers around one drain |
+| MA | forty 10 um fingers with 1 um drain and source straps |
+
+Every group has a dummy at each end. In a strip the fingers share the diffusion, the sources drop to the ring in m1, the gate contacts are only on top, and each drain column is wired to its own device. The VA load strip cuts its gate bar between fingers on fa and on fb, and each piece is tied to a drain column of its own net.
+
+MA's drain and source straps are 1 um of m2 with a via column on every finger column. Every drain column rises through via arrays to a 1.2 um out track in m4, and every fourth source column to a 1.2 um vdd track, which also meets MA's guard ring at both ends. The vdd, vss and out trunks are 1.2 um wide.
 
 ### Shared guard ring sides refused by Magic
 The first placement let neighbouring devices share one ring side. Magic's full DRC reported 548 errors where two cells' tap contacts overlapped, wherever the neighbours differed in height, and KLayout saw nothing wrong there. The rings now stand 0.5 um apart, a parent m1 rail on the ring bottoms joins them, and a parent n-well covers each pfet group, so the gaps stay in the well.
@@ -175,16 +189,42 @@ In the first extraction fa and fb ran on neighbouring m4 tracks in all three row
 The tracks of quiet nets now separate fa from fb in every row, the v1 trunk runs between their trunks, and the cascodes moved next to the corridor, which shortens the fa and fb tracks of the input row. The coupling fell to 1.6 fF and the total to 30 fF on each, and the feedforward pole rose to 15.1 MHz at tt with a phase margin of 79.9 deg (extracted layout, same command).
 
 ### Extracted driver figures
-From `signoff sim signoff/mamey_lead.toml driver_loop` and `driver_step` at each corner, and `signoff sim signoff/driver.toml driver_loop --corner fs_hot`, all on the extracted layout:
+The table below is from `signoff sim signoff/mamey_lead.toml driver_loop --corner C --samples 10` and `driver_step --corner C --samples 10` on the redrawn layout, and from `driver_loop --corner C --schematic --samples 0` for the schematic columns. The ranges are those of the 10 mismatch samples.
 
-| Corner | Phase margin | Unity-gain bandwidth | Feedforward pole | Doublet ratio | 0.1% settling |
-|---|---|---|---|---|---|
-| tt | 79.9 deg | 3.50 MHz | 15.1 MHz | 0.89 | 1.32 us |
-| ss_cold | 81.2 deg | 3.64 MHz | 16.4 MHz | 0.82 | 1.32 us |
-| ff_hot | 79.0 deg | 3.16 MHz | 14.0 MHz | 0.99 | 1.29 us |
-| fs_hot | 78.8 deg | 2.97 MHz | 12.9 MHz | 0.99 | not run |
+| Corner | Phase margin | Phase margin, mismatch | Unity-gain bandwidth | Feedforward pole, extracted and schematic | Doublet ratio, extracted and schematic | 0.1% settling | Settling, mismatch |
+|---|---|---|---|---|---|---|---|
+| tt | 80.3 deg | 79.2 to 80.8 deg | 3.32 MHz | 15.7 and 23.9 MHz | 0.94 and 0.97 | 1.28 us | 1.09 to 1.73 us |
+| ss_cold | 81.7 deg | 79.7 to 82.4 deg | 3.38 MHz | 16.7 and 25.8 MHz | 0.87 and 0.88 | 1.31 us | 1.08 to 1.75 us |
+| ff_hot | 79.1 deg | 78.4 to 79.5 deg | 3.11 MHz | 14.6 and 22.0 MHz | 1.03 and 1.09 | 1.23 us | 1.10 to 1.62 us |
+| fs_hot | 78.8 deg | 78.1 to 79.3 deg | 2.84 MHz | 13.2 and 19.5 MHz | 1.04 and 1.02 | 1.33 us | 1.18 to 1.69 us |
 
-Note that Magic also extracts 203 fF between out and v1 next to the two MIM units, about 5% of Cc.
+The unity-gain bandwidth falls to 2.29 MHz in the worst mismatch sample (fs_hot). The driver's schematic under the same 10 samples at tt settles in 1.09 to 1.50 us, so the layout adds about 0.2 us to the worst sample. In the same runs the follower range at ss_cold is 0.476 V to 1.252 V, and the hysteresis of the feedforward amplifier is 0.036 to 0.047 mV over tt, ss_cold and ff_hot (`driver_latch` and `driver_range`).
+
+`signoff run signoff/driver.toml` on the redrawn layout read a phase margin of 80.27, 81.68, 79.09 and 78.80 deg at tt, ss_cold, ff_hot and fs_hot, an area of 8928.5 um2, and ended SIGNOFF PASS with the planted diode-via fault caught by LVS.
+
+Note that Magic also extracts about 200 fF between out and v1 next to the two MIM units, about 5% of Cc.
+
+### Output path with wire resistance
+A copy of `signoff/driver.toml` with `parasitics = "rc"` in its library section (run as `signoff run build/driver_rc.toml`) ended SIGNOFF PASS. Its phase margins were 80.26, 81.66, 79.07 and 78.79 deg at tt, ss_cold, ff_hot and fs_hot, within 0.02 deg of the capacitance-only run. The resistance was computed from the extracted resistor network of the tt run's netlist, with 1 A into the pin.
+
+| Path | All 40 fingers of MA tied together | One finger alone |
+|---|---|---|
+| vdd pin to the sources of MA | 5.8 Ohm | 31.2 to 31.8 Ohm |
+| out pin to the drains of MA | 3.7 Ohm | 29.1 to 29.9 Ohm |
+
+The one-finger figure is mostly the finger's own contact column. The design review measured 26 Ohm and 23 Ohm on the earlier layout with an RC extraction, by a method that is not recorded, so these figures are not compared with those.
+
+### Settling under mismatch above its 1.6 us aim
+With 20% held under the 2 us limit, the worst mismatch sample must settle within 1.6 us. The redrawn layout meets the limit at every corner but not that aim (1.62 us to 1.75 us in the worst sample at each corner). The feedforward pole rose only from 15.1 MHz to 15.7 MHz at tt. The strips shortened the device rows, but fa and fb still carry about 29 fF each, with the largest shares to vdd, tail3, slew and vss, and ns carries 24 fF. The doublet ratio spreads from 0.78 to 1.29 over the mismatch samples. Neither shorter fa and fb tracks nor a size change was tried.
+
+### Strip devices placed off their contacts
+A strip is drawn without its bottom gate contacts, which makes the generator's cell 0.31 um (nfet) or 0.35 um (pfet) shorter below the device. The script first took the device centre as the centre of the cell, and the gate bars and drain vias of every strip missed their contacts, so each finger's gate came out as a net of its own. The device centre is now the cell centre less half of that difference.
+
+### Finger width rounded by the generator
+The nfet mirror was first drawn with 0.765 um fingers, which would keep all four devices within 1% of their sizes. The generator rounds the width to 0.01 um, so the fingers came out 0.77 um and LVS read MT1 at 7.7 um against 7.6 um. On that grid only 0.45 um and 0.63 um fingers keep all four devices within 1% of 10, 7.6, 10 and 10.8 um, with 85 and 61 fingers against 50 for 0.77 um. The strip kept 0.77 um fingers, and MT1 is now 7.7 um in the schematic (ten fingers), which raises the first-stage tail current by 1.3%. MND and MT2 (13 fingers, 10.01 um) and MNL (14 fingers, 10.78 um) stay within 0.2% of their schematic sizes.
+
+### Sink strip not on out, and spacing at the MND1 tie
+The first extraction of the MS strip left all its drains apart from out, because its m2 strap had no stubs to the out track. The stubs were added. Magic and KLayout then reported m1 and m2 spacing errors where the ns gate via stood one column from the tie of MND1, and an m2 notch where the tie's pad stood out of its jog. The gate via moved to column 10 and the jog is now as tall as the via pad.
 
 ### Mismatch samples of the channel with the extracted driver
 With the extracted driver, samples 8 and 18 of the 20 in `cmrr` at tt do not find an operating point. ngspice falls back to a transient operating point, the channel then has a differential gain of -23 dB and -19 dB, and `cmrr.cmrr_db` reads 42.0 dB (`signoff sim signoff/mamey_lead.toml cmrr --corner tt`). The same samples with the driver's schematic converge and give 86.9 dB at worst, with or without the former wire-load estimates, so the removal of those estimates is not the cause. The cause is not found yet.
