@@ -18,7 +18,8 @@ xb b middle middle middle sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 
 * Pseudo-resistor, ten pairs in series
 * The resistance of one pair drops to about 3e11 Ohm at 85 C on the fast
-* corners. Ten pairs keep it near 0.35 pS there, under the switch junction.
+* corners. Ten pairs keep it near 0.35 pS there, and split a 0.2 V output
+* swing into steps of 10 mV a device, where the pair is still linear.
 .subckt preamp_pseudo a b
 x1 a n1 preamp_pair
 x2 n1 n2 preamp_pair
@@ -38,11 +39,10 @@ x10 n9 b preamp_pair
 * nothing to a rail. An nfet's drain there leaks about 0.23 pA at 85 C, and
 * the shot noise of that current reaches the input as i/(2 pi f C1). The
 * drain is the middle diffusion, whose sidewall along the field is only its
-* two ends. The junction still adds about 0.9 pS at 85 C, which sets C2 at
-* 3 units for fL under 0.5 Hz. L = 1 keeps the off channel under 0.1 pS,
-* and W = 6 charges C1 within the settle interval at ss_cold.
+* two ends, so the junction adds about 1.3 pS at 85 C whatever the width.
+* L = 1 keeps the off channel under 0.1 pS.
 .subckt preamp_switch input side well settle_n
-xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
+xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -52,14 +52,16 @@ xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=2
 * vpre swings 0.2 V either way of the input, so one switch between them
 * would forward bias a junction to its well on one side or the other, and
 * at 85 C its off channel would leak into the input under forward body bias.
-* The input switch sees only vmid on every terminal. The outer switch has
-* twice its width, so the pair conducts as one switch of 4 um, and its
-* leakage goes to the middle node, which vmid holds while open. Both
-* inputs get the same T, so the charge that each releases into its input
-* at the end of settle is common mode.
+* The input switch sees only vmid on every terminal. The outer switch's
+* leakage goes to the middle node, which vmid holds while open. The pair
+* conducts as one switch of 6 um, which charges C1 within the settle
+* interval at ss_cold. A wider pair releases more charge at the end of
+* settle: with a 6 um input switch and a 48 um outer one the error at
+* ready read 2.0 mV at ss_cold. Both inputs get the same T, so that charge
+* is common mode.
 .subckt preamp_settle_switch input side vmid settle settle_n
 xinner input middle vmid settle_n preamp_switch
-xp middle settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=4
+xp middle settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=18 nf=6
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -47,6 +47,28 @@ Most of the remaining noise was the nfet mirrors' flicker (88% at fs_hot). Refer
 ### Output headroom at fs_hot
 With the doubled current, the burst slope gain read 39.49 dB at fs_hot against 39.93 dB at ss_cold (`burst`). The pfet mirror and its cascode were near triode with a slow pfet at 85 C, and `pcas` left the cascode too little room above the output. The pfet mirror became 80/10 with 32/2 cascodes and the pcas diode 0.84/6, which gave 39.87 dB.
 
+## Large signals and the start
+
+These were found by driving the channel as it is used: 2 mV held for 20 ms at either sign, either electrode moved while off, the bus left at either rail, and the kit's n-well diode on the floating wells. Figures are from `signoff sim` of the named bench on the schematic with the extracted driver.
+
+### Feedback switch forward biased at negative swings
+The inverting side's settle switch had its well on `vpre`. When `vpre` swung below `inn`, its drain junction on `inn` conducted at 85 C, and a -2 mV input held 20 ms left `out` 76.6 mV beyond 100 times the input at ff_hot, with the shift still there after the input returned. Both settle switches now have their wells on `vmid`, which the OTA inputs follow in both modes. The `swing` bench then read a sum of 0.62 mV at ff_hot.
+
+### Off switch leaked into the input at fs_hot
+With the well on `vmid`, a positive swing forward biases the switch's `vpre` diffusion to its well by 0.2 V. At fs_hot the gate is only 0.6 V above that diffusion, and the off channel under forward body bias carried enough current into `inn` to move `out` 38 mV on the positive swing and leave it there (`swing` sum 32.0 mV). The switch became a T: the input switch sees `vmid` on its well and its middle node, an outer switch of twice the width joins the middle node to `vpre`, and a small shunt holds the middle node at `vmid` while settle is low. The sum fell to 1.05 mV at fs_hot.
+
+### A T on one side only left an offset
+With the T on the inverting input and one switch on the other, the two released different charges at the end of settle. At fs_hot the OTA inputs differed by 0.59 mV at release and `out` sat 18 mV below `vmid` at 200 us (`wakeup`). Both inputs now have the same T, and `out` sits 0.65 mV below `vmid` there.
+
+### The swing sum counted the drift after the wake-up
+The output still drifts towards its own operating point for seconds after the release, by about 1 mV over the 60 ms of the bench at fs_hot. Added over both polarities it read as 1.5 mV to 1.8 mV of sum. The bench now runs a third channel with no input and takes its drift off the other two, so the sum shows only what is not linear.
+
+### The OTA output took the bus at en
+In power-down the OTA output rests near `vdd`, and the driver, enabled with `en`, followed it 44 us before `ready`. `out` rose up to 0.71 V above its final value and the supply peaked at 0.78 mA. The sequencer gained the output `drive`, 10 clocks after `en`, which enables the driver once the OTA, a follower of `vmid` during settle, has pulled its output down. The driver then moves the bus from wherever another driver left it straight to `vmid`, and `wakeup` reads an excursion of 18 mV to 57 mV past the band between the start and final levels at fs_hot, with the bus left at 0 V or at `vdd` and either electrode moved.
+
+### n-well leakage of the floating wells
+With the kit's n-well diode on every floating well of the preamplifier, each pseudo-resistor well leaks about 0.16 pA at 85 C. The wells draw it through the pseudo-resistor from its driven end, and the OTA inputs sag to about 40 mV: `gain` read 35.70 dB at fs_hot and 37.77 dB at ff_hot. Holding each well from a stronger tap chain restores the gain at 85 C, but then the first junction of each pseudo-resistor adds its full thermal noise to the input (5.03 uV at fs_hot), and at -20 C the diodes' gmin to ground pulls the taps down (33.76 dB at ss_cold). The three attempts are recorded in `doc/attempts/preamp_well_diodes.md`. The diodes are not in the netlist that is signed off, and `signoff/pending` lists them.
+
 ## OTA and preamplifier
 
 ### No headroom with regular-Vt bias devices
