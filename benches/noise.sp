@@ -36,10 +36,10 @@ btemp temp_probe 0 v=temper
 rtemp temp_probe 0 1
 
 * Pseudo-resistor replicas, biased later at the operating point of each side
-xreplica_p replica_pa replica_pb preamp_pseudo
+xreplica_p replica_pa replica_pb replica_ptap preamp_pseudo
 vreplica_pa replica_pa 0 dc 0 ac 1
 vreplica_pb replica_pb 0 dc 0
-xreplica_n replica_na replica_nb preamp_pseudo
+xreplica_n replica_na replica_nb replica_ntap preamp_pseudo
 vreplica_na replica_na 0 dc 0 ac 1
 vreplica_nb replica_nb 0 dc 0
 
@@ -54,9 +54,9 @@ let gmin_s = -i(vgmin)
 
 * Read the switch junctions on each input, less the gmin that ngspice adds
 let switch_inp_a = @m.xchannel.xpreamp.xnet.xsp.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]
-let switch_inp_a = switch_inp_a - gmin_s * (v(xchannel.xpreamp.inp) - v(xchannel.vmid))
+let switch_inp_a = switch_inp_a - gmin_s * (v(xchannel.xpreamp.inp) - v(xchannel.xpreamp.xnet.tapp))
 let switch_inn_a = @m.xchannel.xpreamp.xnet.xsn.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]
-let switch_inn_a = switch_inn_a - gmin_s * (v(xchannel.xpreamp.inn) - v(xchannel.vmid))
+let switch_inn_a = switch_inn_a - gmin_s * (v(xchannel.xpreamp.inn) - v(xchannel.xpreamp.xnet.tapn))
 let switch_inp_s = @m.xchannel.xpreamp.xnet.xsp.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin_s
 let switch_inn_s = @m.xchannel.xpreamp.xnet.xsn.xinner.xp.msky130_fd_pr__pfet_01v8_lvt[gbd] - gmin_s
 

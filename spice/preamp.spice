@@ -5,7 +5,7 @@
 * Pseudo-resistor pair
 * Gates and wells of both pfets sit on the middle node, so each half is a
 * diode-connected MOS one way and a well diode the other way.
-.subckt preamp_pair a b
+.subckt preamp_pair a b middle
 xa a middle middle middle sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -19,24 +19,24 @@ xb b middle middle middle sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 * Pseudo-resistor, ten pairs in series
 * The resistance of one pair drops to about 3e11 Ohm at 85 C on the fast
 * corners. Ten pairs keep it near 0.35 pS there, and split a 0.2 V output
-* swing into steps of 10 mV a device, where the pair is still linear.
-.subckt preamp_pseudo a b
-x1 a n1 preamp_pair
-x2 n1 n2 preamp_pair
-x3 n2 n3 preamp_pair
-x4 n3 n4 preamp_pair
-x5 n4 n5 preamp_pair
-x6 n5 n6 preamp_pair
-x7 n6 n7 preamp_pair
-x8 n7 n8 preamp_pair
-x9 n8 n9 preamp_pair
-x10 n9 b preamp_pair
+* swing into steps of 10 mV a device, where the pair is still linear. The
+* first pair's middle node is brought out for the settle switch's well.
+.subckt preamp_pseudo a b tap
+x1 a n1 tap preamp_pair
+x2 n1 n2 m2 preamp_pair
+x3 n2 n3 m3 preamp_pair
+x4 n3 n4 m4 preamp_pair
+x5 n4 n5 m5 preamp_pair
+x6 n5 n6 m6 preamp_pair
+x7 n6 n7 m7 preamp_pair
+x8 n7 n8 m8 preamp_pair
+x9 n8 n9 m9 preamp_pair
+x10 n9 b m10 preamp_pair
 .ends
 
 * Fast-settle switch
-* One lvt pfet with its well on vmid, which the OTA inputs follow in both
-* modes, so its drain junction on the input sits at zero bias and leaks
-* nothing to a rail. An nfet's drain there leaks about 0.23 pA at 85 C, and
+* One lvt pfet whose drain junction on the input sits near zero bias and
+* leaks nothing to a rail. An nfet's drain there leaks about 0.23 pA at 85 C, and
 * the shot noise of that current reaches the input as i/(2 pi f C1). The
 * drain is the middle diffusion, whose sidewall along the field is only its
 * two ends, so the junction adds about 1.3 pS at 85 C whatever the width.
@@ -52,15 +52,20 @@ xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=2
 * vpre swings 0.2 V either way of the input, so one switch between them
 * would forward bias a junction to its well on one side or the other, and
 * at 85 C its off channel would leak into the input under forward body bias.
-* The input switch sees only vmid on every terminal. The outer switch's
-* leakage goes to the middle node, which vmid holds while open. The pair
+* The input switch's well sits on the first middle node of the
+* pseudo-resistor, within 10 mV of the input over the whole swing, so its
+* junctions stay near zero bias and its junction conducts in parallel with
+* the pseudo-resistor rather than from the input to vmid. A well on vmid
+* would shunt the input, weaken the DC feedback and multiply the OTA offset
+* at the output. The outer switch's leakage goes to the middle node, which
+* vmid holds while open. The pair
 * conducts as one switch of 6 um, which charges C1 within the settle
 * interval at ss_cold. A wider pair releases more charge at the end of
 * settle: with a 6 um input switch and a 48 um outer one the error at
 * ready read 2.0 mV at ss_cold. Both inputs get the same T, so that charge
 * is common mode.
-.subckt preamp_settle_switch input side vmid settle settle_n
-xinner input middle vmid settle_n preamp_switch
+.subckt preamp_settle_switch input side well vmid settle settle_n
+xinner input middle well settle_n preamp_switch
 xp middle settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=18 nf=6
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
@@ -89,14 +94,14 @@ xn output input vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 * Non-inverting side, referenced to vmid
 xc1p inp elp preamp_c1
 xc2p inp vmid preamp_c2
-xrp inp vmid preamp_pseudo
-xsp inp vmid vmid settle settle_n preamp_settle_switch
+xrp inp vmid tapp preamp_pseudo
+xsp inp vmid tapp vmid settle settle_n preamp_settle_switch
 
 * Inverting side, fed back from vpre
 xc1n inn eln preamp_c1
 xc2n inn vpre preamp_c2
-xrn inn vpre preamp_pseudo
-xsn inn vpre vmid settle settle_n preamp_settle_switch
+xrn inn vpre tapn preamp_pseudo
+xsn inn vpre tapn vmid settle settle_n preamp_settle_switch
 
 xinv settle settle_n vdd vss preamp_inverter
 
