@@ -60,6 +60,18 @@ With the well on `vmid`, a positive swing forward biases the switch's `vpre` dif
 ### A T on one side only left an offset
 With the T on the inverting input and one switch on the other, the two released different charges at the end of settle. At fs_hot the OTA inputs differed by 0.59 mV at release and `out` sat 18 mV below `vmid` at 200 us (`wakeup`). Both inputs now have the same T, and `out` sits 0.65 mV below `vmid` there.
 
+### The T slowed the settle at ss_cold
+A 6 um input switch and a 12 um outer one conduct as one switch of 4 um. At ss_cold with -0.3 V the output was still 6 mV from its final value when settle fell, and the model, whose settle rate comes from a block bench, missed the transistors' wake-up time by 19.8% (`model`). A 48 um outer switch made the release kick larger, and the error at ready read 2.0 mV at ss_cold. A 9 um input switch, whose drain is still the middle diffusion with the same two ends facing the field, and an 18 um outer one conduct as one switch of 6 um. The model then agrees within 0.64% at ss_cold, and the error at ready reads 0.68 mV there.
+
+### A switch well on vmid weakened the DC feedback
+With the inverting input switch's well on `vmid`, its junction joined `inn` to `vmid`, beside the pseudo-resistor that feeds `inn` from `vpre`. At tt that junction's gmin outweighs the pseudo-resistor's, so the DC feedback fell to about 5% and the OTA offset reached the output twentyfold. Two of 20 mismatch samples of `cmrr` then had no operating point and fell back to a transient one with `vpre` at the rail, which read 41 dB. The input switch's well now sits on the first middle node of its pseudo-resistor, within 10 mV of the input over the whole swing, where its junction conducts in parallel with the first pair instead of to `vmid`. fL at 85 C fell from 0.49 Hz to 0.06 Hz, because the switch junction no longer bridges the whole pseudo-resistor.
+
+### Operating points that needed more Newton steps
+With the switch wells on the pseudo-resistors, one or two of the 20 mismatch samples of `cmrr` at tt still ended the default 100 Newton steps without an operating point, and ngspice's transient fallback left the pA nodes unsettled. The configuration allows 400 steps (`itl1`), and every sample then converges by Newton's method (`cmrr`, 93.2 dB worst).
+
+### The planted pseudo-resistor fault no longer failed
+Once the switch junction stopped bridging the pseudo-resistor, the planted fault that left five of the ten pairs in the chain was no longer caught by `model_band_low` (`signoff run` with the switch wells on `vmid`), and a version that left two pairs read 0.32 Hz at fs_hot, under the 0.5 Hz row (`model` with the wells on the first middle node). Pairs drawn with pfet_01v8_lvt devices raised fL so far that the model bench, which takes the midband at 20 Hz, found no band edge at ff_hot, and signoff counts a row without a value as an error rather than a miss. The planted fault is now the pairs drawn with L of 0.3 um in place of 1 um, which raises fL to 5.3 Hz at fs_hot and 1.4 Hz at ff_hot (`model`).
+
 ### The swing sum counted the drift after the wake-up
 The output still drifts towards its own operating point for seconds after the release, by about 1 mV over the 60 ms of the bench at fs_hot. Added over both polarities it read as 1.5 mV to 1.8 mV of sum. The bench now runs a third channel with no input and takes its drift off the other two, so the sum shows only what is not linear.
 
