@@ -381,7 +381,7 @@ set x_end_pfet [row $x_devices $y_pfet {
 }]
 
 # Output row: feedforward pair in its own well on tail3, the sink strip with
-# its mirror diode, the ns clamp, then the class-A device
+# its mirror diode, the ns clamp, then the ns bias source and the class-A device
 set x_end_mf [row $x_devices $y_out {
     {DF1 pfet_01v8_lvt 5 0.5 1}
     {MF1a pfet_01v8_lvt 5 0.5 2}
@@ -397,14 +397,18 @@ set x_end_sink [row [expr {$x_end_mf + 1.0}] $y_out {
     {MKNS nfet_01v8 2 0.15 1}
 }]
 set x_ma [expr {$x_end_sink + 2.0}]
-set x_end_out [row $x_ma $y_out {{MA pfet_01v8 10 0.5 40}}]
+set x_end_out [row $x_ma $y_out {
+    {MBS pfet_01v8 4 1 1}
+    {MA pfet_01v8 10 0.5 40}
+}]
 well {DP1 VA DP2 DP3 ML DP4 DP5 PMIR DP6 MENP MSW MKIB MKV1}
 well {DF1 MF1a MF2a MF2b MF1b DF2}
+well {MBS MA}
 
 tracks [expr {$y_bias + 0.5}] {nb_b tail1_b tail2_b slew_b enb_b en_b}
 tracks [expr {$y_input + 1.0}] {fa_n c3 tail2 vcas c4 fb_n inp_n inn_n tail1_n v1_n m1d_n}
 tracks [expr {$y_pfet + 0.36}] {fa_p ib nb tail3_p fb_p m1d v1_p en enb rtop}
-tracks [expr {$y_out + 2.6}] {fa tail3 fb ns slew enb_f v1 vss_f}
+tracks [expr {$y_out + 2.6}] {fa tail3 fb ns slew enb_f v1 vss_f ib_f}
 
 # Output and supply tracks of the class-A device, over its drain and source straps
 set y_ma_drain [expr {$dev(MA,cy) + $dev(MA,w) / 2.0 - 0.6}]
@@ -579,6 +583,11 @@ single MKNS
 gate_stub MKNS $track(enb_f)
 drain_stub MKNS $track(ns)
 
+# ns bias source, source and ring on vdd with the class-A device
+single MBS
+gate_stub MBS $track(ib_f)
+drain_stub MBS $track(ns)
+
 # Class-A device
 # Drain and source straps are 1 um of m2 with a via column on every finger
 # column. Every drain column rises to a 1.2 um out track in m4 above the
@@ -713,10 +722,11 @@ run rtop $track(rtop) [list [col MSW 0] $x_rtop] 0
 
 run fa $track(fa) [col MF2b 2]
 run fb $track(fb) [col MF1b 2]
-run ns $track(ns) [list [col MF1a 0] [col MKNS 0]] 0
+run ns $track(ns) [list [col MF1a 0] [col MBS 0]] 0
 run slew $track(slew) [col MF2b 0]
 run tail3 $track(tail3) $x_tail3
 run enb $track(enb_f) $dev(MKNS,gate_x)
+run ib $track(ib_f) $dev(MBS,gate_x)
 run v1 $track(v1) [col MA 1]
 run vss $track(vss_f) $x_vss_sink
 run vdd $track(vdd_f) $dev(MA,right) 1 1.2

@@ -39,6 +39,11 @@ T {Gain-enhanced voltage amplifier Av. The cross-coupled pair
 is half the diode width (gm ratio 0.47), so the loads cannot latch.} -860 440 0 0 0.25 0.25 {}
 T {Feedforward transconductor gmf.
 MF1 drives the sink mirror 1:12.} 360 -260 0 0 0.25 0.25 {}
+T {MBS feeds 2 uA from the ib mirror into
+ns, so MA runs near 80 uA at tt even when
+the VA offset turns most of tail3 away
+from MF1. gm2/CL, the doublet, then stays
+fast in every mismatch sample.} 820 -60 0 0 0.25 0.25 {}
 T {MKNS and MKSL hold the gates
 of MS and MSR at vss
 in power-down} 100 440 0 0 0.25 0.25 {}
@@ -585,6 +590,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8.sym} 660 60 0 0 {name=MBS
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} -1200 -700 0 1 {name=l1 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} -1100 -860 0 0 {name=l2 sig_type=std_logic lab=en}
 C {devices/lab_wire.sym} -960 -760 0 0 {name=l3 sig_type=std_logic lab=ib}
@@ -784,3 +803,8 @@ N -1400 -400 -80 -400 {}
 N -1400 -400 -1400 400 {}
 N -1500 400 780 400 {}
 N -1300 -300 300 -300 {}
+C {devices/lab_pin.sym} 640 60 0 0 {name=l60 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l61 sig_type=std_logic lab=vdd}
+N 680 60 680 0 {}
+N 680 90 680 140 {}
+N 680 140 620 140 {}
