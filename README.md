@@ -17,7 +17,7 @@ The output driver is a two-stage amplifier with gain-enhanced feedforward path c
 
 ## Results
 
-The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with the ports, the wake-up timing, the figures over the corners, the model and the main curves. The figures below come from `signoff run signoff/mamey_lead.toml` in this cut, apart from the driver rows (phase margin, settling, unity-gain bandwidth, hysteresis and follower range), which come from `signoff sim signoff/mamey_lead.toml` of their benches on the redrawn driver layout, one corner at a time. The other rows were not rerun after the redraw. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. The model rows compare the real-number model with those same netlists. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
+The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with the ports, the wake-up timing, the figures over the corners, the model and the main curves. The figures below come from `signoff run signoff/mamey_lead.toml` in this cut, apart from the driver rows (phase margin, settling, unity-gain bandwidth, hysteresis and follower range), which come from `signoff sim signoff/mamey_lead.toml` of their benches on the driver layout with its `ns` bias source, one corner at a time. The other rows were not rerun after the redraw or after that source was added. The driver is simulated from its extracted layout, and the bias, mid-rail and OTA from their schematics (netlisted from xschem with junction areas and estimated wire loads) with the SPICE levels above them. The model rows compare the real-number model with those same netlists. The corner fs_hot (fs, 1.62 V, 85 C, low passives) is a crossing of the specification's ranges that the configuration adds to the three locked corners. A limit marked stretch gates nothing, and rows marked own are the project's additions to the specification's. A range is the least and the greatest of the mismatch samples.
 
 | Figure | Limit | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -29,13 +29,13 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
 | Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.927 | 39.933 | 39.921 | 39.872 |
 | Bus error after power-down (`burst.release_mv`) | 1 mV at most | 0.0009 | 0.0004 | 0.0020 | 0.0004 |
-| Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 80.3 | 81.7 | 79.1 | 78.8 |
-| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 78.1 to 82.4 over the four corners | | | |
-| Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.28 | 1.31 | 1.23 | 1.33 |
-| Driver settling, 10 mismatch samples | 2 us at most, own | 1.08 to 1.75 over the four corners | | | |
-| Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.32 | 3.38 | 3.11 | 2.84 |
+| Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 80.8 | 82.6 | 79.2 | 78.9 |
+| Driver phase margin, 10 mismatch samples | 55 deg at least, own | 77.0 to 83.7 over the four corners | | | |
+| Driver 0.1% settling of 50 mV (`driver_step.settle_us`) | 2 us at most | 1.04 | 1.06 | 1.01 | 1.08 |
+| Driver settling, 10 mismatch samples | 2 us at most, own | 0.86 to 1.14 over the four corners | | | |
+| Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.31 | 3.36 | 3.11 | 2.85 |
 | Preamplifier loop phase margin (`preamp_loop.phase_margin_deg`) | 60 deg at least | 107.0 | 110.5 | 107.5 | 109.3 |
-| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.036 to 0.047 over tt, ss_cold and ff_hot | | | |
+| Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.037 to 0.048 over tt, ss_cold and ff_hot | | | |
 | CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 89.4 to 118.0 | | | |
 | Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.2 | | | |
 | Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | 0.16 | 7.15 | 0.22 | 0.21 |
@@ -43,7 +43,7 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Low band edge from the model bench (`model.fl_hz`) | 0.5 Hz at most, own | 0.034 | 0.029 | 0.451 | 0.487 |
 | High band edge from the model bench (`model.fh_hz`) | 5 kHz at least, own | 49.9 kHz | 42.4 kHz | 54.7 kHz | 52.1 kHz |
 | `ready` after `enable` falls in a short disable (`sequencer_cosim.ready_fall_ns`) | 100 ns at most, own | 2.95 | 2.95 | 2.95 | 2.95 |
-| Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.476 to 1.252 | | |
+| Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.480 to 1.084 | | |
 | Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.7 and 39.7 dB | 54.4 and 34.3 dB | 58.6 and 40.5 dB | 43.8 and 38.4 dB |
 | Out minus vmid after a 50 mV supply step, 10 us and 30 us later (`supply_step`) | none, stretch | 1.04 and 0.10 mV | 2.18 and 0.08 mV | 0.83 and 0.08 mV | 0.79 and 0.26 mV |
 
@@ -53,7 +53,7 @@ The sequencer's rows run once, with no process corner. The logic bench around th
 
 The noise figure comes from `.noise` in amplify mode with the fast-settle reset open. BSIM4 in ngspice gives the junctions no noise, so the `noise` bench adds a noise-only current at each OTA input: 2qI for the junction current and 4kT times the conductance of the switch junction, both read from the operating point less the gmin that ngspice adds, and 4kT times the conductance of a pseudo-resistor replica biased at the same node voltages. ngspice's devices are silent in transient, so the noise of the clocked wake-up is not simulated.
 
-`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and its phase margin over the four corners with a bench reference in place of the bias block. On the redrawn layout it read 80.27, 81.68, 79.09 and 78.80 deg at tt, ss_cold, ff_hot and fs_hot, its layout covers 8928.5 um2, and it ends SIGNOFF PASS.
+`signoff run signoff/driver.toml` judges the drawn driver alone: DRC clean in KLayout and Magic, an LVS match, extraction of capacitance only, and its phase margin over the four corners with a bench reference in place of the bias block. On the layout with the `ns` bias source it read 80.82, 82.60, 79.22 and 78.89 deg at tt, ss_cold, ff_hot and fs_hot, its layout covers 8928.5 um2, and it ends SIGNOFF PASS.
 
 Four planted faults are caught: a bias clamp of the wrong polarity by the gain row, a missing diode via in the driver layout by LVS, a pseudo-resistor chain wired short by the model's low band edge, and a lost synchronizer stage by the logic bench. `signoff/pending`, which `make test` prints, lists what is still open.
 

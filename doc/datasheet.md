@@ -57,7 +57,7 @@ A low `enable` clears the synchronizer and the state machine at once, without wa
 
 ## Electrical characteristics
 
-The figures below are from `signoff run signoff/mamey_lead.toml` of this release, at the three corners of the specification and at fs_hot, a crossing of its ranges that the configuration adds. The bias block, the mid-rail generator, the OTA and the preamplifier are simulated from their schematics with junction areas and estimated wire loads, and the driver from its extracted layout. Min and max are over the four corners, and typ is tt. Mismatch rows give the range of their samples. The driver rows (phase margin, settling, unity-gain bandwidth, follower range and hysteresis) come from `signoff sim signoff/mamey_lead.toml` of their benches on the redrawn layout, one corner at a time. The other rows were not rerun after the redraw.
+The figures below are from `signoff run signoff/mamey_lead.toml` of this release, at the three corners of the specification and at fs_hot, a crossing of its ranges that the configuration adds. The bias block, the mid-rail generator, the OTA and the preamplifier are simulated from their schematics with junction areas and estimated wire loads, and the driver from its extracted layout. Min and max are over the four corners, and typ is tt. Mismatch rows give the range of their samples. The driver rows (phase margin, settling, unity-gain bandwidth, follower range and hysteresis) come from `signoff sim signoff/mamey_lead.toml` of their benches on the layout with the driver's `ns` bias source, one corner at a time. The other rows were not rerun after the redraw or after that source was added.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -80,13 +80,13 @@ The figures below are from `signoff run signoff/mamey_lead.toml` of this release
 | Bus error after power-down | another driver holds the bus at 0 V, then at `vdd`, through 10 kOhm | 0.0004 | 0.0009 | 0.0020 | 1 at most | mV |
 | CMRR | 50 Hz, 20 mismatch samples at tt | 89.4 | | 118.0 | 70 at least (stretch) | dB |
 | Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 6.2 | | none | mV |
-| Driver phase margin | unity gain into 200 pF | 78.8 | 80.3 | 81.7 | 55 at least | deg |
-| Driver phase margin, 10 mismatch samples | every corner | 78.1 | | 82.4 | 55 at least | deg |
-| Driver settling | 50 mV step to 0.1%, 200 pF | 1.23 | 1.28 | 1.33 | 2 at most | us |
-| Driver settling, 10 mismatch samples | every corner | 1.08 | | 1.75 | 2 at most | us |
-| Driver unity-gain bandwidth | 200 pF | 2.84 | 3.32 | 3.38 | 2 at least (stretch) | MHz |
-| Driver follower range | within 2 mV of its mid-rail error, ss_cold | 0.476 | | 1.252 | 0.61 to 1.01 covered | V |
-| Feedforward amplifier hysteresis | 10 mismatch samples at tt, ss_cold and ff_hot | 0.036 | | 0.047 | 1 at most | mV |
+| Driver phase margin | unity gain into 200 pF | 78.9 | 80.8 | 82.6 | 55 at least | deg |
+| Driver phase margin, 10 mismatch samples | every corner | 77.0 | | 83.7 | 55 at least | deg |
+| Driver settling | 50 mV step to 0.1%, 200 pF | 1.01 | 1.04 | 1.08 | 2 at most | us |
+| Driver settling, 10 mismatch samples | every corner | 0.86 | | 1.14 | 2 at most | us |
+| Driver unity-gain bandwidth | 200 pF | 2.85 | 3.31 | 3.36 | 2 at least (stretch) | MHz |
+| Driver follower range | within 2 mV of its mid-rail error, ss_cold | 0.480 | | 1.084 | 0.61 to 1.01 covered | V |
+| Feedforward amplifier hysteresis | 10 mismatch samples at tt, ss_cold and ff_hot | 0.037 | | 0.048 | 1 at most | mV |
 | Preamplifier loop phase margin | worse of amplify and fast-settle | 107.0 | 107.0 | 110.5 | 60 at least | deg |
 | `ready` fall after `enable` falls | sequencer through d_cosim | 2.95 | 2.95 | 2.95 | 100 at most | ns |
 | `en` fall after `enable` falls | sequencer through d_cosim | 3.14 | 3.14 | 3.14 | 100 at most | ns |
@@ -95,7 +95,7 @@ The bus error through 10 kOhm is at most 0.002 mV, so the pin carries at most 0.
 
 The noise of the clocked wake-up is not simulated, because ngspice's devices are silent in transient. The noise figure is from `.noise` in amplify mode with the reset open. BSIM4 in ngspice gives the junctions no noise, so the noise bench adds the shot and thermal noise of the junctions on the OTA inputs from its own operating point.
 
-`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. On the redrawn layout the margin read 80.27 deg at tt, 81.68 deg at ss_cold, 79.09 deg at ff_hot and 78.80 deg at fs_hot, and the run ends SIGNOFF PASS.
+`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. On the layout with the `ns` bias source the margin read 80.82 deg at tt, 82.60 deg at ss_cold, 79.22 deg at ff_hot and 78.89 deg at fs_hot, and the run ends SIGNOFF PASS.
 
 ## Supply rejection and supply-step recovery
 
