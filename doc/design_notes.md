@@ -233,7 +233,7 @@ The table below is from `signoff sim signoff/mamey_lead.toml driver_step driver_
 | ff_hot | 79.2 deg | 77.4 to 79.5 deg | 3.11 MHz | 15.1 and 22.9 MHz | 1.03 and 1.09 | 1.01 us | 0.86 to 1.09 us |
 | fs_hot | 78.9 deg | 77.0 to 79.3 deg | 2.85 MHz | 13.7 and 20.3 MHz | 1.04 and 1.03 | 1.08 us | 0.91 to 1.14 us |
 
-The unity-gain bandwidth falls to 2.36 MHz in the worst mismatch sample (ss_cold and fs_hot). The schematic under the same 10 samples settles in 1.13, 1.13, 1.09 and 1.14 us at worst. The follower range at ss_cold is 0.480 V to 1.084 V (`driver_range --corner ss_cold`), and the hysteresis of the feedforward amplifier is 0.037 to 0.048 mV over tt, ss_cold and ff_hot (`driver_latch --corner tt,ss_cold,ff_hot --samples 10`). The top of the range was 1.252 V before MBS. MA now needs more gate drive for its higher current, so `v1` sits lower and the first-stage pair leaves saturation at a lower input.
+The unity-gain bandwidth falls to 2.36 MHz in the worst mismatch sample (ss_cold and fs_hot). The schematic under the same 10 samples settles in 1.13, 1.13, 1.09 and 1.14 us at worst. The follower range at ss_cold is 0.480 V to 1.084 V (`driver_range --corner ss_cold`), and the hysteresis of the feedforward amplifier is 0.037 to 0.048 mV over tt, ss_cold and ff_hot (`driver_latch --corner tt,ss_cold,ff_hot --samples 10`). The top of the range was 1.252 V before MBS. MA needs more gate drive for its higher current, and `v1` sits 17 mV lower at mid-rail (schematic at ss_cold), but how that moves the top of the range by 168 mV was not traced.
 
 `signoff run signoff/driver.toml` on the layout with MBS read a phase margin of 80.82, 82.60, 79.22 and 78.89 deg at tt, ss_cold, ff_hot and fs_hot, an area of 8928.5 um2, and ended SIGNOFF PASS with the planted diode-via fault caught by LVS.
 

@@ -48,4 +48,4 @@ The other driver rows stay met:
 
 The hysteresis is from `driver_latch --corner tt,ss_cold,ff_hot --samples 10` and the range from `driver_range --corner ss_cold`. `signoff run signoff/driver.toml` read a phase margin of 80.82, 82.60, 79.22 and 78.89 deg at tt, ss_cold, ff_hot and fs_hot, an area of 8928.5 um2, no DRC error, an LVS match, and ended SIGNOFF PASS with the missing diode via fault caught by LVS.
 
-The change costs supply current and range. `signoff sim signoff/mamey_lead.toml supply --corner tt,ff_hot` read 202.4 uA active at tt (177.7 uA before) and 0.105 uA in power-down at ff_hot. With MA at more current, `v1` sits lower, and the top of the follower range at ss_cold fell from 1.252 V to 1.084 V on the extracted layout, 74 mV above the 1.01 V needed.
+The change costs supply current and range. `signoff sim signoff/mamey_lead.toml supply --corner tt,ff_hot` read 202.4 uA active at tt (177.7 uA before) and 0.105 uA in power-down at ff_hot. The top of the follower range at ss_cold fell from 1.252 V to 1.084 V on the extracted layout, 74 mV above the 1.01 V needed. MA needs more gate drive at its higher current, and `v1` sits 17 mV lower at mid-rail (schematic at ss_cold), but the fall of the range was not traced further.
