@@ -398,7 +398,7 @@ set x_end_sink [row [expr {$x_end_mf + 1.0}] $y_out {
 }]
 set x_ma [expr {$x_end_sink + 2.0}]
 set x_end_out [row $x_ma $y_out {
-    {MBS pfet_01v8 4 1 1}
+    {MBS pfet_01v8 2 1 1}
     {MA pfet_01v8 10 0.5 40}
 }]
 well {DP1 VA DP2 DP3 ML DP4 DP5 PMIR DP6 MENP MSW MKIB MKV1}

@@ -39,11 +39,13 @@ T {Gain-enhanced voltage amplifier Av. The cross-coupled pair
 is half the diode width (gm ratio 0.47), so the loads cannot latch.} -860 440 0 0 0.25 0.25 {}
 T {Feedforward transconductor gmf.
 MF1 drives the sink mirror 1:12.} 360 -260 0 0 0.25 0.25 {}
-T {MBS feeds 2 uA from the ib mirror into
-ns, so MA runs near 80 uA at tt even when
+T {MBS feeds 1 uA from the ib mirror into
+ns, so MA runs about 12 uA higher even when
 the VA offset turns most of tail3 away
 from MF1. gm2/CL, the doublet, then stays
-fast in every mismatch sample.} 820 -60 0 0 0.25 0.25 {}
+fast in every mismatch sample. 2 uA lowered
+the top of the follower range so far that
+the bus overshot 105 mV at wake-up.} 820 -60 0 0 0.25 0.25 {}
 T {MKNS and MKSL hold the gates
 of MS and MSR at vss
 in power-down} 100 440 0 0 0.25 0.25 {}
@@ -592,7 +594,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 660 60 0 0 {name=MBS
 L=1
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
