@@ -18,8 +18,8 @@ xb b middle middle middle sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 
 * Pseudo-resistor, ten pairs in series
 * The resistance of one pair drops to about 3e11 Ohm at 85 C on the fast
-* corners. Ten pairs keep it near 0.35 pS there, and split a 0.2 V output
-* swing into steps of 10 mV a device, where the pair is still linear. The
+* corners. Ten pairs keep it near 0.35 pS there and split a 0.2 V output
+* swing into 10 mV for each device, where the pair is still linear. The
 * first pair's middle node is brought out for the settle switch's well.
 .subckt preamp_pseudo a b tap
 x1 a n1 tap preamp_pair
@@ -36,8 +36,8 @@ x10 n9 b m10 preamp_pair
 
 * Fast-settle switch
 * One lvt pfet whose drain junction on the input sits near zero bias and
-* leaks nothing to a rail. An nfet's drain there leaks about 0.23 pA at 85 C, and
-* the shot noise of that current reaches the input as i/(2 pi f C1). The
+* leaks nothing to a rail. An nfet's drain there leaks about 0.23 pA at
+* 85 C, and its shot noise reaches the input as i/(2 pi f C1). The
 * drain is the middle diffusion, whose sidewall along the field is only its
 * two ends, so the junction adds about 1.3 pS at 85 C whatever the width.
 * L = 1 keeps the off channel under 0.1 pS.
@@ -49,21 +49,17 @@ xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=2
 .ends
 
 * Fast-settle T-switch
-* vpre swings 0.2 V either way of the input, so one switch between them
-* would forward bias a junction to its well on one side or the other, and
-* at 85 C its off channel would leak into the input under forward body bias.
-* The input switch's well sits on the first middle node of the
-* pseudo-resistor, within 10 mV of the input over the whole swing, so its
-* junctions stay near zero bias and its junction conducts in parallel with
-* the pseudo-resistor rather than from the input to vmid. A well on vmid
-* would shunt the input, weaken the DC feedback and multiply the OTA offset
-* at the output. The outer switch's leakage goes to the middle node, which
-* vmid holds while open. The pair
-* conducts as one switch of 6 um, which charges C1 within the settle
-* interval at ss_cold. A wider pair releases more charge at the end of
-* settle: with a 6 um input switch and a 48 um outer one the error at
-* ready read 2.0 mV at ss_cold. Both inputs get the same T, so that charge
-* is common mode.
+* vpre swings 0.2 V either way of the input, so a single switch between them
+* forward biases a junction to its well on one side, and at 85 C its off
+* channel leaks into the input under forward body bias. The input switch's
+* well sits on the first middle node of the pseudo-resistor, within 10 mV of
+* the input, so its junction conducts in parallel with the first pair. A
+* well on vmid would shunt the input and weaken the DC feedback. The outer
+* switch leaks into the middle node, which the shunt holds at vmid while the
+* T is open. The pair conducts as one 6 um switch, enough for C1 within the
+* settle interval at ss_cold. Wider ones release more charge at the end of
+* settle (2.0 mV of error at ready at ss_cold with a 48 um outer switch).
+* Both inputs get the same T, so that charge is common mode.
 .subckt preamp_settle_switch input side well vmid settle settle_n
 xinner input middle well settle_n preamp_switch
 xp middle settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=18 nf=6

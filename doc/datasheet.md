@@ -17,7 +17,7 @@ Use it where a biopotential is sampled in bursts: firmware raises `enable`, wait
  clk, rst_n, enable ──► sequencer ──► en, settle to the blocks, ready to the MCU
 ```
 
-The preamplifier is a capacitive-feedback amplifier with C1 of 300 MIM unit cells and C2 of three, so its gain is set by a ratio of equal cells. Pseudo-resistors of ten series pfet pairs bias the OTA inputs and set the low band edge. The OTA is a cascoded current-mirror amplifier with a large pfet_01v8_lvt input pair. The mid-rail generator is a pair of res_high_po strings with a header, a footer and MIM decoupling. The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation (Chan and Chen, Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003), in unity gain, with a slew transistor and power-down clamps on every gate that drives the pin. Every bias current comes from the 2 uA reference `iref` through the bias block.
+The preamplifier is a capacitive-feedback amplifier with C1 of 300 MIM unit cells and C2 of three, so its gain is set by a ratio of equal cells. Pseudo-resistors of ten series pfet pairs bias the OTA inputs and set the low band edge. Each input has a fast-settle switch shaped as a T of lvt pfets: the inner pfet's well sits on the first middle node of the pseudo-resistor, within 10 mV of the input, and the middle node of the T is held at `vmid` while the switch is open, so no junction on an input is forward biased and no off channel leaks into it anywhere in the output swing. The OTA is a cascoded current-mirror amplifier with a large pfet_01v8_lvt input pair. The mid-rail generator is a pair of res_high_po strings with a header, a footer and MIM decoupling. The output driver is a two-stage amplifier with gain-enhanced feedforward path compensation (Chan and Chen, Gain-Enhanced Feedforward Path Compensation Technique for Pole-Zero Cancellation at Heavy Capacitive Loads, IEEE Transactions on Circuits and Systems II, 2003), in unity gain, with a slew transistor and power-down clamps on every gate that drives the pin. Every bias current comes from the 2 uA reference `iref` through the bias block.
 
 ## Ports
 
@@ -32,7 +32,7 @@ The preamplifier is a capacitive-feedback amplifier with C1 of 300 MIM unit cell
 | `enable` | input | wake request from firmware, asynchronous to `clk` |
 | `ready` | output | high while `out` is valid |
 
-`en` and `settle` run from the sequencer to the analog blocks and are not IP ports. The output rests at `vmid`, which is half of `vdd` within a few mV, so the ADC sees the signal as out minus `vmid` or against a reference that tracks `vdd`.
+`en`, `drive` and `settle` run from the sequencer to the analog blocks and are not IP ports. The output rests at `vmid`, which is half of `vdd` within a few mV, so the ADC sees the signal as out minus `vmid` or against a reference that tracks `vdd`.
 
 ## Operation
 
@@ -57,7 +57,7 @@ A low `enable` clears the synchronizer and the state machine at once, without wa
 
 ## Electrical characteristics
 
-The figures below are from `signoff run signoff/mamey_lead.toml` of this release, at the three corners of the specification and at fs_hot, a crossing of its ranges that the configuration adds. The bias block, the mid-rail generator, the OTA and the preamplifier are simulated from their schematics with junction areas and estimated wire loads, and the driver from its extracted layout. Min and max are over the four corners, and typ is tt. Mismatch rows give the range of their samples. The driver rows (phase margin, settling, unity-gain bandwidth, follower range and hysteresis) come from `signoff sim signoff/mamey_lead.toml` of their benches on the layout with the driver's `ns` bias source, one corner at a time. The other rows were not rerun after the redraw or after that source was added.
+The figures below are from one `signoff run signoff/mamey_lead.toml` of this release, at the three corners of the specification and at fs_hot, a crossing of its ranges that the configuration adds. The bias block, the mid-rail generator, the OTA and the preamplifier are simulated from their schematics with junction areas and estimated wire loads, and the driver from its extracted layout. Min and max are over the four corners, and typ is tt. Mismatch rows give the range of their samples, and rows over several cases the range of the cases.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -68,34 +68,47 @@ The figures below are from `signoff run signoff/mamey_lead.toml` of this release
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Midband gain | elp to out, 20 Hz, 200 pF | 39.891 | 39.927 | 39.934 | 39.4 to 40.6 | dB |
-| Gain in a burst | slope of a 1 mV ramp after `ready` | 39.872 | 39.927 | 39.933 | 39.4 to 40.6 | dB |
-| Low band edge fL | -3 dB, from the model bench's ac run | 0.029 | 0.034 | 0.487 | 0.5 at most | Hz |
-| High band edge fH | -3 dB, from the model bench's ac run | 42.4 | 49.9 | 54.7 | 5 at least | kHz |
-| Input noise | 0.5 Hz to 150 Hz, `.noise` with the junction noise added | 3.68 | 3.82 | 4.25 | 5 at most | uVrms |
-| Wake-up error | out at 50 us and at `ready` against 200 us, offsets of -0.3 V and +0.3 V | 0.107 | 0.128 | 0.201 | 2 at most | mV |
-| Wake-up error, 10 mismatch samples | ss_cold and ff_hot, both offsets | 0.083 | | 0.254 | 2 at most | mV |
-| Active supply current | tt | | 177.7 | | 300 at most | uA |
+| Midband gain | elp to out, 20 Hz, 200 pF | 39.937 | 39.964 | 39.969 | 39.4 to 40.6 | dB |
+| Gain in a burst | slope of a 1 mV ramp after `ready` | 39.913 | 39.964 | 39.970 | 39.4 to 40.6 | dB |
+| Linearity | sum of the departures from 100 times a 2 mV input of either sign, held 20 ms and after its return | 0.09 | 0.09 | 1.14 | 2 at most | mV |
+| Low band edge fL | -3 dB, from the model bench's ac run | 0.0010 | 0.0012 | 0.056 | 0.5 at most | Hz |
+| Low band edge fL, 10 mismatch samples | fs_hot | 0.055 | | 0.059 | 0.5 at most | Hz |
+| High band edge fH | -3 dB, from the model bench's ac run | 41.4 | 48.7 | 53.2 | 5 at least | kHz |
+| Input noise | 0.5 Hz to 150 Hz, `.noise` with the junction noise added | 3.68 | 3.83 | 4.26 | 5 at most | uVrms |
+| Wake-up error | out at 50 us and at `ready` against 200 us, offsets of -0.3 V and +0.3 V on elp, and again on eln | 0.48 | 0.51 | 0.69 | 2 at most | mV |
+| Wake-up error, 10 mismatch samples | ss_cold and ff_hot, both offsets | 0.46 | | 0.89 | 2 at most | mV |
+| Excursion at wake-up | `out` beyond its level at `enable` and at 200 us, either electrode moved, bus left at 0 V or `vdd` | 27.4 | 66.2 | 84.6 | 100 at most | mV |
+| Peak supply current at wake-up | same cases | 0.26 | 0.60 | 0.77 | none | mA |
+| Active supply current | tt | | 193.4 | | 300 at most | uA |
 | Power-down supply current | ff_hot, `iref` excluded | | | 0.105 | 0.5 at most | uA |
-| Bus error after power-down | another driver holds the bus at 0 V, then at `vdd`, through 10 kOhm | 0.0004 | 0.0009 | 0.0020 | 1 at most | mV |
-| CMRR | 50 Hz, 20 mismatch samples at tt | 89.4 | | 118.0 | 70 at least (stretch) | dB |
-| Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 6.2 | | none | mV |
-| Driver phase margin | unity gain into 200 pF | 78.9 | 80.8 | 82.6 | 55 at least | deg |
-| Driver phase margin, 10 mismatch samples | every corner | 77.0 | | 83.7 | 55 at least | deg |
-| Driver settling | 50 mV step to 0.1%, 200 pF | 1.01 | 1.04 | 1.08 | 2 at most | us |
-| Driver settling, 10 mismatch samples | every corner | 0.86 | | 1.14 | 2 at most | us |
-| Driver unity-gain bandwidth | 200 pF | 2.85 | 3.31 | 3.36 | 2 at least (stretch) | MHz |
-| Driver follower range | within 2 mV of its mid-rail error, ss_cold | 0.480 | | 1.084 | 0.61 to 1.01 covered | V |
+| Bus error after power-down | another driver holds the bus at 0 V, then at `vdd`, through 10 kOhm | 0.0004 | 0.0008 | 0.0020 | 1 at most | mV |
+| CMRR | 50 Hz, 20 mismatch samples at tt | 93.2 | | 115.7 | 70 at least (stretch) | dB |
+| Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 5.8 | | none | mV |
+| Driver phase margin | unity gain into 200 pF | 78.9 | 80.7 | 82.3 | 55 at least | deg |
+| Driver phase margin, 10 mismatch samples | every corner | 77.4 | | 83.4 | 55 at least | deg |
+| Driver settling | 50 mV step to 0.1%, 200 pF | 1.08 | 1.11 | 1.16 | 2 at most | us |
+| Driver settling, 10 mismatch samples | every corner | 0.90 | | 1.27 | 2 at most | us |
+| Driver unity-gain bandwidth | 200 pF | 2.84 | 3.32 | 3.37 | 2 at least (stretch) | MHz |
+| Driver follower range | within 2 mV of its mid-rail error, ss_cold | 0.480 | | 1.108 | 0.61 to 1.01 covered | V |
 | Feedforward amplifier hysteresis | 10 mismatch samples at tt, ss_cold and ff_hot | 0.037 | | 0.048 | 1 at most | mV |
-| Preamplifier loop phase margin | worse of amplify and fast-settle | 107.0 | 107.0 | 110.5 | 60 at least | deg |
+| Preamplifier loop phase margin | worse of amplify and fast-settle | 107.2 | 107.2 | 110.6 | 60 at least | deg |
 | `ready` fall after `enable` falls | sequencer through d_cosim | 2.95 | 2.95 | 2.95 | 100 at most | ns |
 | `en` fall after `enable` falls | sequencer through d_cosim | 3.14 | 3.14 | 3.14 | 100 at most | ns |
+| `drive` fall after `enable` falls | sequencer through d_cosim | 2.88 | 2.88 | 2.88 | 100 at most | ns |
+
+The low band edge at tt and ss_cold is set by ngspice's gmin of 1e-13 S, which the configuration puts across every junction of the pseudo-resistors, and not by the devices, whose own conductance there is orders of magnitude smaller. The 0.049 Hz at ff_hot and 0.056 Hz at fs_hot are set by the devices. In silicon, fL at room temperature and below will lie well under the figures printed for tt and ss_cold.
+
+The linearity figure adds the departures of a positive and a negative 2 mV input, each from 100 times the input, after the drift of a third channel with no input is taken off. The high-pass droop of each is about 1 mV at tt and 5 mV at fs_hot and cancels in the sum, so the sum shows what is not linear. It is largest at fs_hot, where 0.2 V above `vmid` is near the top of the driver's range on a 1.62 V supply.
+
+The excursion and the peak supply current come from the `wakeup` bench. The driver takes the bus at `drive` and moves it from wherever another driver left it straight to `vmid`, so the excursion counts only how far `out` goes beyond the band between its level at `enable` and its value at 200 us. The largest, 84.6 mV, is at ss_cold with the bus left at `vdd`, where the driver pulls down from above the top of its follower range.
+
+The preamplifier is simulated without the n-well diodes of its floating pseudo-resistor wells. The kit's n-well diode leaks about 0.16 pA for each such well at 85 C, which is more than the pseudo-resistors conduct, and with the diodes in the netlist the OTA inputs sag to about 40 mV and the gain reads 35.7 dB at fs_hot. The hot-corner figures above therefore hold only if the wells leak far less than the kit's model says. This is open, and the attempts to close it are recorded in `doc/attempts/preamp_well_diodes.md`.
 
 The bus error through 10 kOhm is at most 0.002 mV, so the pin carries at most 0.2 nA in power-down at either rail. A run of the burst bench outside CI with the other driver holding the bus at vdd/2 and then at vdd/4 read at most 0.0008 mV at tt, ss_cold, ff_hot and fs_hot (`signoff sim` of a copy of `benches/burst.sp`, schematic with the extracted driver).
 
 The noise of the clocked wake-up is not simulated, because ngspice's devices are silent in transient. The noise figure is from `.noise` in amplify mode with the reset open. BSIM4 in ngspice gives the junctions no noise, so the noise bench adds the shot and thermal noise of the junctions on the OTA inputs from its own operating point.
 
-`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. On the layout with the `ns` bias source the margin read 80.82 deg at tt, 82.60 deg at ss_cold, 79.22 deg at ff_hot and 78.89 deg at fs_hot, and the run ends SIGNOFF PASS.
+`signoff run signoff/driver.toml` judges the drawn driver alone, with DRC in KLayout and Magic, LVS, capacitance extraction and its phase margin into 200 pF with a bench reference in place of the bias block, at the same four corners. In this release the margin read 80.64 deg at tt, 82.29 deg at ss_cold, 79.19 deg at ff_hot and 78.88 deg at fs_hot, and the run ends SIGNOFF PASS.
 
 ## Supply rejection and supply-step recovery
 
@@ -103,11 +116,11 @@ The noise of the clocked wake-up is not simulated, because ngspice's devices are
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Rejection of out minus `vmid`, 50 Hz (dB) | 53.7 | 54.4 | 58.6 | 43.8 |
-| Rejection of out minus `vmid`, 1 kHz (dB) | 39.7 | 34.3 | 40.5 | 38.4 |
+| Rejection of out minus `vmid`, 50 Hz (dB) | 53.3 | 54.1 | 58.1 | 43.6 |
+| Rejection of out minus `vmid`, 1 kHz (dB) | 39.8 | 34.4 | 40.7 | 38.5 |
 | Rejection of out, 50 Hz and 1 kHz (dB) | 5.8 | 5.7 | 5.9 | 5.7 |
-| out minus `vmid`, 10 us after the step (mV) | 1.04 | 2.18 | 0.83 | 0.79 |
-| out minus `vmid`, 30 us after the step (mV) | 0.10 | 0.08 | 0.08 | 0.26 |
+| out minus `vmid`, 10 us after the step (mV) | 1.08 | 2.25 | 0.86 | 0.83 |
+| out minus `vmid`, 30 us after the step (mV) | 0.10 | 0.09 | 0.08 | 0.26 |
 
 A supply step during a burst is therefore seen for about 30 us. Keep `vdd` quiet during a burst, or discard the samples of the following 30 us.
 
@@ -115,21 +128,21 @@ A supply step during a burst is therefore seen for about 30 us. Keep `vdd` quiet
 
 `model/channel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations, and runs in Icarus. Its ports are those of the channel with the sequencer outside it: `elp`, `eln`, `vdd`, `iref` and the bus level `bus` as reals, `en`, `drive` and `settle` as logic, and `vmid`, `out`, `leak` and `idd` as reals, with `out_driven` high while the driver holds the bus. Time is in ns, voltages in V and currents in A. The model never drives the bus itself. Your testbench resolves it from the `out` of the one model whose `out_driven` is high and otherwise holds its charge, moved by the `leak` outputs (`model/channel_bus.sv` does this for two models and counts two drivers at once, or an unknown `out_driven`, as a conflict). A model's `out` follows `bus` while it does not drive, and its driver starts from the bus level it finds when it takes the bus, `driver_delay_s` after `drive` rises. It carries the gain of C1/C2 with its finite loop gain, the band edges, the output offset, the fast-settle reset and the kick of its release, the mid-rail start-up, the driver's delay, slew and settling into 200 pF, the supply current in each state and the high-impedance output in power-down. The equations are in `doc/model_records.md`.
 
-You give its parameters as `name value` lines in a file named by `+model_params=FILE`. A missing or garbled file stops the simulation. Without the plusarg the model takes the tt parameters, whose table `model/defaults.py` types out from the parameter file of the tt run. The `model` bench of `signoff/mamey_lead.toml` extracts them at each corner from block benches of the channel, simulated through the corner's models with the driver's extracted netlist, and writes the file. A few of them, from `signoff sim signoff/mamey_lead.toml model --corner C` at each corner with the sequencer's `drive` in the decks:
+You give its parameters as `name value` lines in a file named by `+model_params=FILE`. A missing or garbled file stops the simulation. Without the plusarg the model takes the tt parameters, whose table `model/defaults.py` types out from the parameter file of the tt run. The `model` bench of `signoff/mamey_lead.toml` extracts them at each corner from block benches of the channel, simulated through the corner's models with the driver's extracted netlist, and writes the file. A few of them, from the `model` bench of `signoff run signoff/mamey_lead.toml` of this release:
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Midband gain `gain_midband` | 99.14 | 99.22 | 99.06 | 98.73 |
-| Low band edge `fl_hz` (Hz) | 0.034 | 0.029 | 0.451 | 0.487 |
-| High band edge `fh_hz` (kHz) | 49.9 | 42.4 | 54.7 | 52.1 |
-| Fast-settle time constant `settle_tau_s` (us) | 1.51 | 2.33 | 1.21 | 1.26 |
-| Release kick `release_kick_v` (mV) | 10.1 | 8.0 | 13.1 | 10.2 |
-| Release decay `release_tau_s` (us) | 3.19 | 3.75 | 2.91 | 3.05 |
-| Driver delay after `drive` `driver_delay_s` (us) | 0.60 | 0.79 | 0.45 | 0.52 |
-| Driver slew `driver_slew_v_per_s` (V/us) | 2.26 | 1.75 | 2.80 | 2.19 |
-| Driver time constant `driver_tau_s` (ns) | 115 | 120 | 123 | 112 |
-| Active current `idd_amp_a` (uA) | 177.7 | 158.8 | 194.2 | 179.7 |
-| Power-down current `idd_off_a` (nA) | 0.6 | 0.03 | 114 | 243 |
+| Midband gain `gain_midband` | 99.57 | 99.61 | 99.60 | 99.24 |
+| Low band edge `fl_hz` (Hz) | 0.0012 | 0.0010 | 0.049 | 0.056 |
+| High band edge `fh_hz` (kHz) | 48.7 | 41.4 | 53.2 | 51.0 |
+| Fast-settle time constant `settle_tau_s` (us) | 1.51 | 2.32 | 1.21 | 1.27 |
+| Release kick `release_kick_v` (mV) | 35.0 | 25.1 | 49.9 | 40.5 |
+| Release decay `release_tau_s` (us) | 3.27 | 3.84 | 2.98 | 3.11 |
+| Driver delay after `drive` `driver_delay_s` (us) | 0.59 | 0.76 | 0.48 | 0.52 |
+| Driver slew `driver_slew_v_per_s` (V/us) | 2.27 | 1.81 | 2.67 | 2.22 |
+| Driver time constant `driver_tau_s` (ns) | 120 | 116 | 115 | 116 |
+| Active current `idd_amp_a` (uA) | 193.4 | 173.9 | 210.4 | 195.5 |
+| Power-down current `idd_off_a` (nA) | 0.42 | 0.03 | 64 | 99 |
 
 The same bench runs the model's wake-up with the sequencer in Icarus and the transistor channel's wake-up in ngspice, at both electrode offsets, with the offset moved from the opposite extreme while the channel is off and the bus held at 0 V until `enable`. It compares them on two times, each measured by one function for both waveforms:
 
@@ -138,12 +151,12 @@ The same bench runs the model's wake-up with the sequencer in Icarus and the tra
 
 | Corner | Wake-up, model and transistors, -0.3 V (us) | +0.3 V (us) | `wakeup_error_pct` | Release settling, -0.3 V (us) | +0.3 V (us) | `release_error_pct` |
 |---|---|---|---|---|---|---|
-| tt | 37.796 and 37.745 | 37.795 and 37.746 | 0.13 | 5.29 and 5.24 | 5.29 and 5.24 | 0.97 |
-| ss_cold | 38.192 and 37.523 | 37.377 and 37.887 | 1.78 | 5.69 and 5.02 | 4.87 and 5.38 | 13.3 |
-| ff_hot | 38.103 and 38.064 | 38.103 and 38.064 | 0.10 | 5.60 and 5.56 | 5.60 and 5.56 | 0.71 |
-| fs_hot | 37.580 and 37.554 | 37.580 and 37.554 | 0.07 | 5.08 and 5.05 | 5.08 and 5.05 | 0.53 |
+| tt | 41.971 and 42.021 | 41.971 and 42.027 | 0.13 | 9.47 and 9.52 | 9.47 and 9.52 | 0.58 |
+| ss_cold | 42.461 and 42.320 | 42.185 and 42.404 | 0.52 | 9.96 and 9.82 | 9.68 and 9.90 | 2.21 |
+| ff_hot | 42.209 and 42.345 | 42.209 and 42.349 | 0.33 | 9.70 and 9.84 | 9.70 and 9.84 | 1.43 |
+| fs_hot | 41.992 and 42.039 | 41.992 and 42.046 | 0.13 | 9.49 and 9.53 | 9.49 and 9.54 | 0.56 |
 
-These figures are from `signoff sim signoff/mamey_lead.toml model --corner C` at each corner, the transistor times from the schematic with the extracted driver. The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The ss_cold figure of the release settling has the least margin, because the model's two offsets differ in the opposite sense to those of the transistors. The bench also prints `default_difference_pct`, the largest relative difference of the extracted parameters from the model's defaults: 0.000% at tt, and about 100% at the other corners (`preamp_low_v` at ss_cold, `idd_off_a` hot), so pass the corner's parameter file when you simulate another corner.
+These figures are from the `model` bench of `signoff run signoff/mamey_lead.toml` of this release, the transistor times from the schematic with the extracted driver. The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The bench also prints `default_difference_pct`, the largest relative difference of the extracted parameters from the model's defaults: 0.000% at tt, and 99% to 100% at the other corners (`preamp_low_v` at ss_cold, `idd_off_a` hot), so pass the corner's parameter file when you simulate another corner.
 
 Records too long for the transistors run on the model with its tt parameters and are not CI rows. `make model-flatness` drives a 1 s sine at each frequency from 0.5 Hz to 150 Hz and reads the gain within 0.017 dB of its 20 Hz value (39.925 dB). `make model-bursts` runs 40 bursts with `enable` toggled at random intervals from a fixed seed and reads a worst error at `ready` of 0.131 mV, with `out_driven` low throughout every power-down (both rerun with the model that has `drive` and the bus input). Both are in `doc/model_records.md`.
 

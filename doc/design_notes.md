@@ -122,7 +122,7 @@ The first-stage pair entered triode at 1.026 V of input at ss_cold. The wider cl
 The zero over the output pole read 1.21 at ff_hot. The first-stage tail was cut from 8.2 uA to 7.6 uA, for 1.11.
 
 ### Class-A current under mismatch
-The voltage amplifier multiplies the offset between its own pair and the first stage by about 8.5, and the small lvt loads MD3/MD4 and MX3/MX4 add their own, for about 36 mV at `fa` minus `fb` (1 sigma, schematic at tt). The feedforward pair then turns tail3 away from MF1, and MA's current, set only by the 1:12 sink mirror, spread by 31% (1 sigma) around 57.7 uA. In the worst samples gm2/CL fell, and the doublet's slow tail took the settling to 1.75 us. MBS now feeds 2 uA from the `ib` mirror into MND1, which adds about 24 uA to MA and leaves gmf alone, so the zero stays on the output pole. The record of this change is Driver settling under mismatch, section Attempt 1.
+The voltage amplifier multiplies the offset between its own pair and the first stage by about 8.5, and the small lvt loads MD3/MD4 and MX3/MX4 add their own, for about 36 mV at `fa` minus `fb` (1 sigma, schematic at tt). The feedforward pair then turns tail3 away from MF1, and MA's current, set only by the 1:12 sink mirror, spread by 31% (1 sigma) around 57.7 uA. In the worst samples gm2/CL fell, and the doublet's slow tail took the settling to 1.75 us. MBS now feeds 1 uA from the `ib` mirror into MND1, which adds about 12 uA to MA and leaves gmf alone, so the zero stays on the output pole. 2 uA settled faster still, but it lowered the top of the follower range at ss_cold to 1.084 V, and the bus overshot 104.7 mV when the driver took it from `vdd` at wake-up, against the own row's 100 mV. The record of this change is Driver settling under mismatch, sections Attempt 1 and Attempt 2.
 
 ## Sequencer
 
@@ -214,7 +214,7 @@ The devices stand in four rows above one another: the bias row at the bottom, th
 | MND, MT1, MT2, MNL | one strip of fifty 0.77 um fingers (13, 10, 13 and 14), interleaved by drain column |
 | MS with MND1 | one strip of twenty-six 1 um fingers, MND1 on the two middle fingers around one drain |
 | MA | forty 10 um fingers with 1 um drain and source straps |
-| MBS | one 4 um finger left of MA, on MA's ring rail and n-well |
+| MBS | one 2 um finger left of MA, on MA's ring rail and n-well |
 
 Every group has a dummy at each end. In a strip the fingers share the diffusion, the sources drop to the ring in m1, the gate contacts are only on top, and each drain column is wired to its own device. The VA load strip cuts its gate bar between fingers on fa and on fb, and each piece is tied to a drain column of its own net.
 
@@ -236,23 +236,23 @@ In the first extraction fa and fb ran on neighbouring m4 tracks in all three row
 The tracks of quiet nets now separate fa from fb in every row, the v1 trunk runs between their trunks, and the cascodes moved next to the corridor, which shortens the fa and fb tracks of the input row. The coupling fell to 1.6 fF and the total to 30 fF on each, and the feedforward pole rose to 15.1 MHz at tt with a phase margin of 79.9 deg (extracted layout, same command).
 
 ### Extracted driver figures
-The table below is from `signoff sim signoff/mamey_lead.toml driver_step driver_loop --corner C --samples 10` on the layout with MBS, and from the same command with `--schematic` for the schematic columns. The ranges are those of the 10 mismatch samples.
+The table below is from `signoff run signoff/mamey_lead.toml` of this cut, on the layout with MBS at 1 uA. The ranges are those of the 10 mismatch samples.
 
-| Corner | Phase margin | Phase margin, mismatch | Unity-gain bandwidth | Feedforward pole, extracted and schematic | Doublet ratio, extracted and schematic | 0.1% settling | Settling, mismatch |
-|---|---|---|---|---|---|---|---|
-| tt | 80.8 deg | 78.4 to 81.4 deg | 3.31 MHz | 16.2 and 25.0 MHz | 0.94 and 0.98 | 1.04 us | 0.87 to 1.11 us |
-| ss_cold | 82.6 deg | 78.4 to 83.7 deg | 3.36 MHz | 17.3 and 27.0 MHz | 0.87 and 0.89 | 1.06 us | 0.86 to 1.11 us |
-| ff_hot | 79.2 deg | 77.4 to 79.5 deg | 3.11 MHz | 15.1 and 22.9 MHz | 1.03 and 1.09 | 1.01 us | 0.86 to 1.09 us |
-| fs_hot | 78.9 deg | 77.0 to 79.3 deg | 2.85 MHz | 13.7 and 20.3 MHz | 1.04 and 1.03 | 1.08 us | 0.91 to 1.14 us |
+| Corner | Phase margin | Phase margin, mismatch | Unity-gain bandwidth | Feedforward pole | 0.1% settling | Settling, mismatch |
+|---|---|---|---|---|---|---|
+| tt | 80.7 deg | 78.7 to 81.3 deg | 3.32 MHz | 16.1 MHz | 1.11 us | 0.92 to 1.25 us |
+| ss_cold | 82.3 deg | 79.1 to 83.4 deg | 3.37 MHz | 17.1 MHz | 1.13 us | 0.90 to 1.22 us |
+| ff_hot | 79.2 deg | 77.8 to 79.4 deg | 3.11 MHz | 14.9 MHz | 1.08 us | 0.91 to 1.21 us |
+| fs_hot | 78.9 deg | 77.4 to 79.2 deg | 2.84 MHz | 13.5 MHz | 1.16 us | 0.96 to 1.27 us |
 
-The unity-gain bandwidth falls to 2.36 MHz in the worst mismatch sample (ss_cold and fs_hot). The schematic under the same 10 samples settles in 1.13, 1.13, 1.09 and 1.14 us at worst. The follower range at ss_cold is 0.480 V to 1.084 V (`driver_range --corner ss_cold`), and the hysteresis of the feedforward amplifier is 0.037 to 0.048 mV over tt, ss_cold and ff_hot (`driver_latch --corner tt,ss_cold,ff_hot --samples 10`). The top of the range was 1.252 V before MBS. MA needs more gate drive for its higher current, and `v1` sits 17 mV lower at mid-rail (schematic at ss_cold), but how that moves the top of the range by 168 mV was not traced.
+The follower range at ss_cold is 0.480 V to 1.108 V, and the hysteresis of the feedforward amplifier is 0.037 to 0.048 mV over tt, ss_cold and ff_hot (same run). The top of the range was 1.252 V before MBS and 1.084 V with 2 uA. MA needs more gate drive for its higher current, and `v1` sits lower at mid-rail, but how that moves the top of the range was not traced.
 
-`signoff run signoff/driver.toml` on the layout with MBS read a phase margin of 80.82, 82.60, 79.22 and 78.89 deg at tt, ss_cold, ff_hot and fs_hot, an area of 8928.5 um2, and ended SIGNOFF PASS with the planted diode-via fault caught by LVS.
+`signoff run signoff/driver.toml` of this cut read a phase margin of 80.64, 82.29, 79.19 and 78.88 deg at tt, ss_cold, ff_hot and fs_hot, an area of 8928.5 um2, and ended SIGNOFF PASS with the planted diode-via fault caught by LVS.
 
 Note that Magic also extracts about 200 fF between out and v1 next to the two MIM units, about 5% of Cc.
 
 ### Output path with wire resistance
-A copy of `signoff/driver.toml` with `parasitics = "rc"` in its library section (run as `signoff run build/driver_rc.toml`) ended SIGNOFF PASS. Its phase margins were 80.26, 81.66, 79.07 and 78.79 deg at tt, ss_cold, ff_hot and fs_hot, within 0.02 deg of the capacitance-only run. The resistance was computed from the extracted resistor network of the tt run's netlist, with 1 A into the pin.
+A copy of `signoff/driver.toml` with `parasitics = "rc"` in its library section (run as `signoff run build/driver_rc.toml` on the redrawn layout, before MBS was added) ended SIGNOFF PASS. Its phase margins were 80.26, 81.66, 79.07 and 78.79 deg at tt, ss_cold, ff_hot and fs_hot, within 0.02 deg of the capacitance-only run. The resistance was computed from the extracted resistor network of the tt run's netlist, with 1 A into the pin.
 
 | Path | All 40 fingers of MA tied together | One finger alone |
 |---|---|---|
@@ -262,7 +262,7 @@ A copy of `signoff/driver.toml` with `parasitics = "rc"` in its library section 
 The one-finger figure is mostly the finger's own contact column. The design review measured 26 Ohm and 23 Ohm on the earlier layout with an RC extraction, by a method that is not recorded, so these figures are not compared with those.
 
 ### Settling under mismatch and its 1.6 us aim
-With 20% held under the 2 us limit, the worst mismatch sample must settle within 1.6 us. The redrawn layout without MBS settled in 1.62 us to 1.75 us in the worst sample at each corner. The slow part of those steps was the doublet at the output pole, made slow by MA's lower current in samples where the voltage amplifier's offset steered tail3 away from MF1 (Driver, section Class-A current under mismatch). With MBS the worst sample settles in 1.09 us to 1.14 us at every corner. The feedforward pole was not the cause. It spreads only from 14.3 MHz to 16.4 MHz over the samples at tt, and fa and fb still carry about 29 fF each and ns 26 fF. MBS raises the active supply current at tt from 177.7 uA to 202.4 uA, and the power-down current at ff_hot stays at 0.105 uA (`signoff sim signoff/mamey_lead.toml supply --corner tt,ff_hot`).
+With 20% held under the 2 us limit, the worst mismatch sample must settle within 1.6 us. The redrawn layout without MBS settled in 1.62 us to 1.75 us in the worst sample at each corner. The slow part of those steps was the doublet at the output pole, made slow by MA's lower current in samples where the voltage amplifier's offset steered tail3 away from MF1 (Driver, section Class-A current under mismatch). With MBS at 1 uA the worst sample settles in 1.21 us to 1.27 us at every corner (`signoff run`). The feedforward pole was not the cause. It spreads only from 14.3 MHz to 16.4 MHz over the samples at tt, and fa and fb still carry about 29 fF each and ns 26 fF. The active supply current at tt is 193.4 uA, against 177.7 uA before MBS and 202.4 uA with 2 uA, and the power-down current at ff_hot stays at 0.105 uA (`signoff run`).
 
 ### Strip devices placed off their contacts
 A strip is drawn without its bottom gate contacts, which makes the generator's cell 0.31 um (nfet) or 0.35 um (pfet) shorter below the device. The script first took the device centre as the centre of the cell, and the gate bars and drain vias of every strip missed their contacts, so each finger's gate came out as a net of its own. The device centre is now the cell centre less half of that difference.

@@ -43,50 +43,50 @@ You give the parameters with `+model_params=FILE`, one `name value` line each, w
 | `settle` | the channel with `en` rising at 5 us and `drive` at 15 us, the bus held at 0 V until 5 us and floating until the driver takes it, a 10 mV electrode step at 20 us, a 0.6 V step from 25 us to 26 us, `settle` falling at 45 us | `vmid_ratio`, `vmid_tau_s` (63% point), `driver_slew_v_per_s` (20% to 60% of `vmid`), `driver_delay_s` (from the rise of `drive` to the start of the slew, extrapolated from the 20% point), `driver_tau_s` (lag of out behind vpre after the 10 mV step, to 1/e), `preamp_slew_v_per_s` (25% to 75% of the fall of vpre), `settle_slew_v_per_s` (80% to 50% of the input recovery), `settle_tau_s` (10% to 3.7%), `preamp_low_v` (input at which an open follower loop closes), `release_tau_s` and `release_kick_v` (exponential fit of vpre from 1 us to 5 us after release against its value 45 us to 54 us after it, the kick being the fit at the release less vpre in the 0.5 us before it), `idd_settle_a` (21 us to 24.9 us) and `idd_amp_a` |
 | `driver_range` | the driver follower fed from the bias block, with the OTA follower on the block's other output, input swept from 0 V to 0.9 V | `driver_low_v` (input at which the follower gives half of it) |
 
-The parameters below are from `signoff sim signoff/mamey_lead.toml model --corner C` at each corner, with the sequencer's `drive` in the decks (schematic of bias, mid-rail and OTA, extracted driver).
+The parameters below are from the `model` bench of one `signoff run signoff/mamey_lead.toml` of this cut (schematic of bias, mid-rail and OTA, extracted driver).
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| `gain_midband` | 99.144 | 99.215 | 99.058 | 98.728 |
-| `fl_hz` (Hz) | 0.0339 | 0.0290 | 0.451 | 0.487 |
-| `fh_hz` (kHz) | 49.88 | 42.44 | 54.66 | 52.09 |
-| `out_offset_v` (mV) | -0.164 | -0.164 | -0.201 | -0.397 |
+| `gain_midband` | 99.572 | 99.607 | 99.600 | 99.238 |
+| `fl_hz` (Hz) | 0.001186 | 0.0009513 | 0.04895 | 0.05626 |
+| `fh_hz` (kHz) | 48.67 | 41.42 | 53.23 | 50.99 |
+| `out_offset_v` (mV) | -0.333 | -0.274 | -0.485 | -0.483 |
 | `vmid_ratio` | 0.49930 | 0.49773 | 0.50045 | 0.50048 |
-| `vmid_tau_s` (ns) | 99.0 | 95.1 | 84.5 | 80.1 |
-| `vmid_off_v` (V) | 0.336 | 0.794 | 0.043 | 0.079 |
-| `vmid_off_tau_s` (s) | 0.152 | 0.00323 | 1 | 1 |
-| `preamp_off_v` (V) | 1.797 | 0.813 | 1.980 | 1.620 |
-| `preamp_slew_v_per_s` (V/us) | 0.446 | 1.233 | 0.262 | 0.263 |
-| `preamp_low_v` (V) | 0 | 0.570 | 0 | 0 |
-| `settle_tau_s` (us) | 1.507 | 2.327 | 1.205 | 1.262 |
-| `settle_slew_v_per_s` (V/us) | 0.100 | 0.061 | 0.063 | 0.083 |
-| `release_kick_v` (mV) | 10.14 | 7.98 | 13.13 | 10.15 |
-| `release_tau_s` (us) | 3.189 | 3.745 | 2.911 | 3.054 |
-| `driver_delay_s` (us) | 0.597 | 0.787 | 0.454 | 0.519 |
-| `driver_slew_v_per_s` (V/us) | 2.26 | 1.75 | 2.80 | 2.19 |
-| `driver_tau_s` (ns) | 114.9 | 120.1 | 122.8 | 112.4 |
-| `driver_low_v` (V) | 0.037 | 0.035 | 0.113 | 0.156 |
-| `idd_off_a` (nA) | 0.59 | 0.027 | 114.1 | 242.9 |
-| `idd_settle_a` (uA) | 177.7 | 158.1 | 194.2 | 179.7 |
-| `idd_amp_a` (uA) | 177.7 | 158.8 | 194.2 | 179.7 |
-| `out_leak_a` (pA) | 0.046 | 0.026 | 0.186 | 0.048 |
+| `vmid_tau_s` (ns) | 597.3 | 87.1 | 469.5 | 416.4 |
+| `vmid_off_v` (V) | 1.786 | 0.798 | 1.979 | 1.620 |
+| `vmid_off_tau_s` (s) | 1 | 0.00194 | 18 | 0.931 |
+| `preamp_off_v` (V) | 1.795 | 0.808 | 1.979 | 1.620 |
+| `preamp_slew_v_per_s` (V/us) | 0.535 | 1.693 | 0.264 | 0.267 |
+| `preamp_low_v` (V) | 0.000 | 0.662 | 0.000 | 0.000 |
+| `settle_tau_s` (us) | 1.513 | 2.318 | 1.207 | 1.269 |
+| `settle_slew_v_per_s` (V/us) | 0.099 | 0.060 | 0.064 | 0.083 |
+| `release_kick_v` (mV) | 34.97 | 25.14 | 49.86 | 40.52 |
+| `release_tau_s` (us) | 3.268 | 3.835 | 2.982 | 3.115 |
+| `driver_delay_s` (us) | 0.594 | 0.765 | 0.475 | 0.518 |
+| `driver_slew_v_per_s` (V/us) | 2.27 | 1.81 | 2.67 | 2.22 |
+| `driver_tau_s` (ns) | 119.6 | 115.7 | 114.8 | 115.5 |
+| `driver_low_v` (V) | 0.055 | 0.055 | 0.121 | 0.172 |
+| `idd_off_a` (nA) | 0.419 | 0.028 | 63.6 | 99.1 |
+| `idd_settle_a` (uA) | 193.4 | 173.0 | 210.5 | 195.5 |
+| `idd_amp_a` (uA) | 193.4 | 173.9 | 210.4 | 195.5 |
+| `out_leak_a` (pA) | 84.7 | 56.7 | 187.5 | 33.9 |
 
-The bench also prints `default_difference_pct`, the largest of 100 |p - p_default| / max(|p|, |p_default|) over the parameters, and the parameter that gives it. A parameter that is zero on one side therefore reads 100%. At tt it reads 0.000% (the defaults are this run's file, and the largest difference, in `release_kick_v`, is the rounding to seven digits). At the other corners it reads 100% at ss_cold (`preamp_low_v`, 0 V in the defaults), 99.48% at ff_hot and 99.76% at fs_hot (both `idd_off_a`, 0.59 nA in the defaults), so the tt defaults do not stand in for another corner.
+The bench also prints `default_difference_pct`, the largest of 100 |p - p_default| / max(|p|, |p_default|) over the parameters, and the parameter that gives it. A parameter that is zero on one side therefore reads 100%. At tt it reads 0.000% (the defaults are this run's file, and the largest difference, in `release_kick_v`, is the rounding to seven digits). At the other corners it reads 100% at ss_cold (`preamp_low_v`, 0 V in the defaults), 99.34% at ff_hot and 99.58% at fs_hot (both `idd_off_a`, 0.42 nA in the defaults), so the tt defaults do not stand in for another corner.
 
 ## Wake-up against the transistors
 
 The bench runs the model's wake-up in Icarus, driven by `rtl/sequencer.sv` with a 1 MHz clock and `enable` at 5 us, and the transistor channel's wake-up in ngspice with the sequencer through d_cosim. With RESET_CYCLES of 30, READY_CYCLES of 14 and DRIVE_CYCLES of 10, `en` rises at 7.5 us, `drive` at 17.5 us, `settle` falls at 37.5 us and `ready` rises at 51.5 us. The electrode offset moves from the opposite extreme to the tested one between 2 us and 3 us, while the channel is off, as in the transistor wake-up bench. In both runs the bus starts at 0 V. In ngspice another driver holds it there through 10 kOhm until `enable`, and in Icarus `model/channel_bus.sv` holds it from 0 V until the model's driver takes it.
 
-The wake-up time is the time from the rise of `enable` until `out` stays within 2 mV of its own value 200 us after `enable`, the wake-up accuracy of the specification. It is the time of the last entry into that band, however often the waveform crossed the band edge before, and `model/measure.py` measures it with one function for both waveforms. The bench fails when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us. Every waveform enters the band after the driver takes the bus and leaves it on the release kick, so the last entry follows the fall of `settle`. `wakeup_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor, and the `model_agreement` row holds it to 15%. The figures below are from the runs of the parameter table (`signoff sim signoff/mamey_lead.toml model --corner C`, schematic with the extracted driver for the transistors).
+The wake-up time is the time from the rise of `enable` until `out` stays within 2 mV of its own value 200 us after `enable`, the wake-up accuracy of the specification. It is the time of the last entry into that band, however often the waveform crossed the band edge before, and `model/measure.py` measures it with one function for both waveforms. The bench fails when a waveform is inside the band at `enable` or has not stayed in it for the last 50 us. Every waveform enters the band after the driver takes the bus and leaves it on the release kick, so the last entry follows the fall of `settle`. `wakeup_error_pct` is the worse over both offsets of 100 |t_model - t_transistor| / t_transistor, and the `model_agreement` row holds it to 15%. The figures below are from the run of the parameter table (schematic with the extracted driver for the transistors).
 
 | Corner | Model, -0.3 V (us) | Transistors, -0.3 V (us) | Model, +0.3 V (us) | Transistors, +0.3 V (us) | `wakeup_error_pct` |
 |---|---|---|---|---|---|
-| tt | 37.7957 | 37.7453 | 37.7953 | 37.7458 | 0.134 |
-| ss_cold | 38.1923 | 37.5230 | 37.3770 | 37.8873 | 1.784 |
-| ff_hot | 38.1032 | 38.0641 | 38.1031 | 38.0641 | 0.103 |
-| fs_hot | 37.5803 | 37.5538 | 37.5802 | 37.5538 | 0.070 |
+| tt | 41.9708 | 42.0211 | 41.9707 | 42.0266 | 0.133 |
+| ss_cold | 42.4606 | 42.3204 | 42.1846 | 42.4041 | 0.518 |
+| ff_hot | 42.2086 | 42.3452 | 42.2086 | 42.3494 | 0.332 |
+| fs_hot | 41.9918 | 42.0386 | 41.9918 | 42.0456 | 0.128 |
 
-The transistor waveforms cross the band edge 5 times after `enable` (3 at tt with -0.3 V), and the model's 3 times (5 at ss_cold and ff_hot with +0.3 V). The bench prints the counts as `crossings_model_neg` and so on.
+The transistor waveforms cross the band edge 3 to 7 times after `enable`, and the model's 3 or 5 times. The bench prints the counts as `crossings_model_neg` and so on.
 
 ## Release settling against the transistors
 
@@ -94,12 +94,12 @@ The same runs give the release settling time, from the fall of `settle` until `o
 
 | Corner | Model, -0.3 V (us) | Transistors, -0.3 V (us) | Model, +0.3 V (us) | Transistors, +0.3 V (us) | `release_error_pct` |
 |---|---|---|---|---|---|
-| tt | 5.2907 | 5.2399 | 5.2903 | 5.2405 | 0.970 |
-| ss_cold | 5.6873 | 5.0176 | 4.8720 | 5.3819 | 13.346 |
-| ff_hot | 5.5982 | 5.5587 | 5.5981 | 5.5587 | 0.709 |
-| fs_hot | 5.0753 | 5.0484 | 5.0752 | 5.0484 | 0.532 |
+| tt | 9.4658 | 9.5157 | 9.4657 | 9.5212 | 0.584 |
+| ss_cold | 9.9556 | 9.8150 | 9.6796 | 9.8987 | 2.214 |
+| ff_hot | 9.7036 | 9.8398 | 9.7036 | 9.8440 | 1.427 |
+| fs_hot | 9.4868 | 9.5332 | 9.4868 | 9.5402 | 0.560 |
 
-At ss_cold the model's two offsets differ in the opposite sense to those of the transistors, which gives the largest error. The model's C1 charge left at the release has not been compared with the transistors.
+At ss_cold the model's two offsets differ in the opposite sense to those of the transistors, which gives the largest error. The release kick is about three times that of the earlier single settle switch, because the T's pfets are wider, and the release settling time rose from about 5 us to about 9.5 us. The model's C1 charge left at the release has not been compared with the transistors.
 
 ## Records
 

@@ -33,7 +33,7 @@ Worst settling of 10 mismatch samples, in us:
 | Extracted, before | 1.73 | 1.75 | 1.62 | 1.69 |
 | Extracted, attempt 1 | 1.11 | 1.11 | 1.09 | 1.14 |
 
-The figures come from `signoff sim signoff/mamey_lead.toml driver_step driver_loop --corner C --samples 10`, with `--schematic` for the schematic rows. The aim is met at every corner, so no further attempt was made.
+The figures come from `signoff sim signoff/mamey_lead.toml driver_step driver_loop --corner C --samples 10`, with `--schematic` for the schematic rows. The aim is met at every corner.
 
 The other driver rows stay met:
 
@@ -49,3 +49,13 @@ The other driver rows stay met:
 The hysteresis is from `driver_latch --corner tt,ss_cold,ff_hot --samples 10` and the range from `driver_range --corner ss_cold`. `signoff run signoff/driver.toml` read a phase margin of 80.82, 82.60, 79.22 and 78.89 deg at tt, ss_cold, ff_hot and fs_hot, an area of 8928.5 um2, no DRC error, an LVS match, and ended SIGNOFF PASS with the missing diode via fault caught by LVS.
 
 The change costs supply current and range. `signoff sim signoff/mamey_lead.toml supply --corner tt,ff_hot` read 202.4 uA active at tt (177.7 uA before) and 0.105 uA in power-down at ff_hot. The top of the follower range at ss_cold fell from 1.252 V to 1.084 V on the extracted layout, 74 mV above the 1.01 V needed. MA needs more gate drive at its higher current, and `v1` sits 17 mV lower at mid-rail (schematic at ss_cold), but the fall of the range was not traced further.
+
+## Attempt 2: half the bias source
+
+In the whole channel run that followed, attempt 1 failed the project's own wake-up excursion row. With the bus left at `vdd` by another driver and -0.3 V of offset at ss_cold, `out` fell 104.7 mV below its final value when the driver took the bus, against 100 mV (`signoff run signoff/mamey_lead.toml`). The driver follows its input only below the top of its range, 1.084 V there, so it pulls the bus down with its loop open for longer and overshoots. MBS became a pfet_01v8 of 2/1, which feeds 1 uA into `ns` and MA about 12 uA more.
+
+| Figure, extracted | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Worst settling of 10 mismatch samples (us) | 1.25 | 1.22 | 1.21 | 1.27 |
+
+The follower range at ss_cold reads 0.480 V to 1.108 V, the excursion in that case 84.6 mV, and the phase margin at fs_hot 78.9 deg, 77.4 deg in its worst mismatch sample (`signoff sim` of `driver_step`, `driver_range`, `wakeup` and `driver_loop`, one corner at a time). The aim is met at every corner, and attempt 2 is kept.
