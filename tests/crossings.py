@@ -90,6 +90,9 @@ def run_one(bench, offset, corner):
 
     figures, problems = {}, []
     logs = sorted(folder.glob("**/run.log"))
+    # Rows that sweep other parameters add runs beside the plain offset case
+    if offset is not None:
+        logs = [log for log in logs if log.parent.name == f"{corner}_electrode_offset_{offset:g}"]
     # signoff sim also exits with 1 when a row is missed, which the table marks itself
     row_missed = any(line.startswith("row ") and ", missed" in line for line in result.stdout.splitlines())
     if result.returncode != 0 and not (result.returncode == 1 and row_missed):

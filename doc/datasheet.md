@@ -37,7 +37,7 @@ The preamplifier is a capacitive-feedback amplifier with C1 of 300 MIM unit cell
 ## Operation
 
 ### Power-down
-While `enable` is low, `en` and `drive` are low and `settle` is high. Every block clamps its bias gates to the rails, the mid-rail strings are off, and the driver holds the gates of its output, feedforward and slew devices at their off rails. The pin then leaks less than 1 nA at any bus level between 0 V and `vdd`, so another driver may hold the bus.
+While `enable` is low, `en` and `drive` are low and `settle` is high. Every block clamps its bias gates to the rails, the mid-rail strings are off, and the driver holds the gates of its output, feedforward and slew devices at their off rails. The pin then leaks less than 1 nA at any bus level between 0 V and `vdd`, so another driver may hold the bus. The OTA output and `vmid` rest near `vdd` (1.79 V at tt), a balance of leakages, and the driver does not follow them, because it stays off until `drive`.
 
 ### Wake-up
 The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and releases every bias. `settle` stays high for `RESET_CYCLES` clocks. During that time the OTA is a follower of `vmid` and both input capacitors charge to the electrode offset through the fast-settle switches. `drive` rises `DRIVE_CYCLES` clocks after `en`, once the OTA output follows `vmid`, and the driver then takes the bus. `settle` then falls, the preamplifier returns to its gain of 100, and the small charge kick of the release decays with the preamplifier's upper band edge. `ready` rises `READY_CYCLES` clocks later.
@@ -48,9 +48,9 @@ The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and 
 | `drive` rises, the driver takes the bus | `DRIVE_CYCLES` (10) clocks after `en`, 12.5 us |
 | `settle` falls | `RESET_CYCLES` (30) clocks after `en`, 32.5 us |
 | `ready` rises | `READY_CYCLES` (14) clocks after `settle` falls, 46.5 us |
-| Output within 2 mV of its settled value | before `ready`, at every corner |
+| Output within 2 mV of its settled value | about 42 us, before `ready`, at every corner |
 
-Both counts are parameters of `rtl/sequencer.sv`. Settle needs more than 20 clocks on a slow pfet at -20 C and 1.62 V, where the fast-settle switch recharges C1 slowly after a full offset swing, and the kick of the release must decay to well under 2 mV before `ready`, so 30 and 14 keep both inside 50 us. The rising edge of `enable` may arrive at any time, because only the synchronizer sees it.
+The three counts are parameters of `rtl/sequencer.sv`. The time at which the output enters 2 mV for the last time is from the `model` bench (transistor wake-up, 42.0 us to 42.4 us over the four corners and both offsets). Settle needs more than 20 clocks on a slow pfet at -20 C and 1.62 V, where the fast-settle switch recharges C1 slowly after a full offset swing, and the kick of the release must decay to well under 2 mV before `ready`, so 30 and 14 keep both inside 50 us. The rising edge of `enable` may arrive at any time, because only the synchronizer sees it.
 
 ### Disable and bus release
 A low `enable` clears the synchronizer and the state machine at once, without waiting for a clock, so `ready`, `drive` and `en` fall within about 3 ns and the driver lets go of the bus. Another driver may take the bus as soon as `en` is low. In the burst bench it does so within 10 ns, through 10 kOhm, and the bus is read 50 us later. A disable of any length restarts the full sequence at the next rise of `enable`, and `rst_n` clears the sequencer in any state.

@@ -185,8 +185,9 @@ Measured with `signoff sim ... --corner tt` on this machine, user time of one ru
 | `supply_rejection` | 2.2 s |
 | `supply_step` (131 us) | 4.8 s |
 | `bias_op` (crossings only) | 1.7 s |
+| `swing` (62 ms of three channels with the clock stopped after the wake-up) | about 70 s |
 
-The table above is from the first cut. C1 of 300 units and the extracted driver make each run of the channel slower: after those changes `make test` on a clean clone, with both configurations and their faults, took 3 min 23 s of wall time and 23 min of CPU time on 8 cores (`.ci/run` with an empty HOME). With the model bench (about 2.5 CPU minutes at each corner, and four more corners for the shortened pseudo-resistor fault), the logic bench and the OpenROAD flow of the sequencer (about 2 minutes), `.ci/run` on a clean clone with an empty HOME took 14 min 7 s of wall time and 85 min of CPU time on 8 cores, and ended SIGNOFF PASS on both configurations.
+The table above is from the first cut. C1 of 300 units and the extracted driver make each run of the channel slower: after those changes `make test` on a clean clone, with both configurations and their faults, took 3 min 23 s of wall time and 23 min of CPU time on 8 cores (`.ci/run` with an empty HOME). With the model bench (about 2.5 CPU minutes at each corner, and four more corners for the shortened pseudo-resistor fault), the logic bench and the OpenROAD flow of the sequencer (about 2 minutes), `.ci/run` on a clean clone with an empty HOME took 14 min 7 s of wall time and 85 min of CPU time on 8 cores, and ended SIGNOFF PASS on both configurations. With the `swing` bench, the wake-up rows over both electrodes and bus levels (12 wake-ups at each corner) and the fL row under mismatch, one `signoff run signoff/mamey_lead.toml` took 9 min 43 s of wall time and 61 min of CPU time on 8 cores, and `signoff run signoff/driver.toml` 12 s.
 
 ## Schematics
 
