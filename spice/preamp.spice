@@ -56,9 +56,10 @@ xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=2
 * the input, so its junction conducts in parallel with the first pair. A
 * well on vmid would shunt the input and weaken the DC feedback. The outer
 * switch leaks into the middle node, which the shunt holds at vmid while the
-* T is open. The shunt's well is on the middle node too: on vmid, its drain
-* junction would join vpre to vmid in power-down and lift vmid to vdd, where
-* an electrode step while off kicks it 0.5 V above the supply. The pair conducts as one 6 um switch, enough for C1 within the
+* T is open. In power-down the inverting T's middle node sits at vpre, near
+* vdd, so the shunt is a regular-Vt pfet with its well on the middle node:
+* an lvt one leaks enough with its gate at vdd to lift vmid to vdd, where an
+* electrode step while off kicks it 0.5 V above the supply. The pair conducts as one 6 um switch, enough for C1 within the
 * settle interval at ss_cold. Wider ones release more charge at the end of
 * settle (2.0 mV of error at ready at ss_cold with a 48 um outer switch).
 * Both inputs get the same T, so that charge is common mode.
@@ -68,7 +69,7 @@ xp middle settle_n side side sky130_fd_pr__pfet_01v8_lvt L=1 W=18 nf=6
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xshunt middle settle vmid middle sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1
+xshunt middle settle vmid middle sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
