@@ -59,7 +59,7 @@ is named.
        2.5 us at ss_cold. Since R9, one pfet_01v8_lvt per input with no body
        effect, and a mid-rail of 12 kOhm for C1 of 50 pF. Since R16, a T of
        lvt pfets of 9/1 and 18/1, which conducts as one of 6/1.
-     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.40 mV, and the wake-up error at most 0.69 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch was too weak for a settle interval of 20 cycles: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``). With 30 settle cycles and 14 wait cycles it reads 0.17 mV at release and 0.46 mV of error (``signoff sim`` of ``wakeup`` at that crossing, extracted).
+     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.29 mV, and the wake-up error at most 0.68 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch was too weak for a settle interval of 20 cycles: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``). With 30 settle cycles and 14 wait cycles it reads 0.17 mV at release and 0.46 mV of error (``signoff sim`` of ``wakeup`` at that crossing, extracted).
    * - R5
      - The driver's input range misses vmid plus or minus 0.2 V at ss_cold.
      - medium
@@ -87,7 +87,7 @@ is named.
      - medium
      - Allow 12 us, and require ``vmid`` within 0.5 mV of its final value at
        release.
-     - ``wakeup`` prints ``vmid`` and its error at release. ``vmid`` is within 0.45 mV of its final value at release at every corner and in every mismatch sample, against the plan's 0.5 mV (``signoff run``, extracted). An earlier cut read 0.59 mV at ff_hot, whose cause was not found.
+     - ``wakeup`` prints ``vmid`` and its error at release. ``vmid`` is within 0.25 mV of its final value at release at tt, ss_cold and fs_hot, and 0.52 mV at ff_hot (0.57 mV in its worst mismatch sample), against the plan's 0.5 mV. The cause at ff_hot has not been found. The wake-up error that the rule protects is 0.49 mV there (``signoff run``, extracted).
    * - C1
      - ngspice starts the transient with the electrode offset already stored
        on C1, so the runs at -0.3 V and 0.3 V repeat the 0 V run and the reset
@@ -95,7 +95,7 @@ is named.
      - high
      - ``wakeup`` and ``burst`` start at the opposite offset extreme and step
        to the tested one while the channel is off, 2 us before ``enable``.
-     - ``wakeup`` at both offsets. Held for the plan. With the step, the first transistor cut failed at ss_cold and +0.3 V (67 mV), which led to the transmission-gate switch and faster mid-rail. Now at most 0.69 mV, and 0.89 mV over 10 mismatch samples at ss_cold (``signoff run``, extracted).
+     - ``wakeup`` at both offsets. Held for the plan. With the step, the first transistor cut failed at ss_cold and +0.3 V (67 mV), which led to the transmission-gate switch and faster mid-rail. Now at most 0.68 mV, and 0.90 mV over 10 mismatch samples at ss_cold (``signoff run``, extracted).
    * - C2
      - After a short disable, ``ready`` stays high and the driver stays on the
        bus for up to 3 us, because the low level of ``enable`` waits for the
@@ -119,7 +119,7 @@ is named.
      - medium
      - ``wakeup`` prints the larger of the errors at the rise of ``ready`` and
        at 50 us.
-     - ``wakeup.error_mv``. Held for the plan. The error was at most 0.17 mV with ``READY_CYCLES`` of 20. The settle interval later took 30 cycles for the sf crossing (R4), and ``READY_CYCLES`` became 14, which puts ``ready`` at 46.5 us. The error at ``ready`` is then at most 0.69 mV at ss_cold (``signoff run``, extracted).
+     - ``wakeup.error_mv``. Held for the plan. The error was at most 0.17 mV with ``READY_CYCLES`` of 20. The settle interval later took 30 cycles for the sf crossing (R4), and ``READY_CYCLES`` became 14, which puts ``ready`` at 46.5 us. The error at ``ready`` is then at most 0.68 mV at ss_cold (``signoff run``, extracted).
    * - R9
      - ngspice's .noise leaves the junction currents at the OTA inputs silent.
        Counted, they moved the noise at ff_hot from 4.77 uV to about 9 uV.
@@ -164,7 +164,7 @@ is named.
      - ``offset`` took the offset in the reset state.
      - low
      - Take it 200 us after ``enable`` of a wake-up, after release.
-     - ``offset`` with 20 samples at tt: 3 sigma of 5.8 mV (``signoff run``,
+     - ``offset`` with 20 samples at tt: 3 sigma of 6.9 mV (``signoff run``,
        extracted).
    * - R14
      - The driver and preamplifier benches fed ``ib`` from ideal currents.
@@ -197,8 +197,8 @@ is named.
        leaks into it under forward body bias.
      - The ``swing`` bench (plus and minus 2 mV over 20 ms, held 20 ms,
        back over 20 ms, with a third channel's drift taken off) and the own
-       row ``swing_linearity`` at every corner. Met: a sum of 0.09, 0.33,
-       0.19 and 1.14 mV at tt, ss_cold, ff_hot and fs_hot against 2 mV
+       row ``swing_linearity`` at every corner. Met: a sum of 0.10, 0.33,
+       0.19 and 1.15 mV at tt, ss_cold, ff_hot and fs_hot against 2 mV
        (``signoff run``, extracted). A well on ``vmid`` alone read 0.62 mV at
        ff_hot but 32.0 mV at fs_hot, from the off channel, which led to the T.
        Noise stays at 4.26 uV at most, and the error at ready at sf, -20 C,
@@ -210,8 +210,8 @@ is named.
      - Both waveforms are timed from ``enable`` to their last entry into
        plus or minus 2 mV of their own value at 200 us, by one function.
      - ``model`` at every corner and both offsets, with measure cases for a
-       band entered several times and never. Met: 0.13, 0.52, 0.33 and
-       0.13% against 15%, and release settling 0.58 to 2.21% (``signoff
+       band entered several times and never. Met: 0.13, 0.52, 0.11 and
+       0.05% against 15%, and release settling 0.23 to 2.23% (``signoff
        run``, extracted).
    * - R18
      - The model held ``out`` as a driven real in power-down, so two models
@@ -234,8 +234,8 @@ is named.
      - ``wakeup`` prints the excursion of ``out`` beyond the band between its
        level at ``enable`` and at 200 us, and the peak supply current, with
        the bus left at 0 V or ``vdd`` and either electrode moved; own row
-       ``wakeup_excursion``. Met: at most 84.6 mV (ss_cold, bus at ``vdd``)
-       against 100 mV, and a peak supply of at most 0.77 mA (``signoff
+       ``wakeup_excursion``. Met: at most 84.7 mV (ss_cold, bus at ``vdd``)
+       against 100 mV, and a peak supply of at most 0.82 mA (``signoff
        run``, extracted).
    * - R20
      - No bench moved ``eln``.
@@ -243,7 +243,7 @@ is named.
      - ``wakeup`` steps either electrode, by the parameter
        ``moved_electrode``.
      - Own row ``wakeup_eln`` at every corner and both offsets. Met: at most
-       0.69 mV (``signoff run``, extracted).
+       0.67 mV (``signoff run``, extracted).
    * - R21
      - The kit's pfet has no n-well diode, so the floating wells of the
        preamplifier had no leakage or capacitance to the substrate.
@@ -315,6 +315,6 @@ is named.
      - low
      - The datasheet says which fL figures gmin sets, and an own row holds fL
        under mismatch at fs_hot.
-     - Own row ``band_low_mismatch``. Met: 0.055 to 0.059 Hz over 10 samples
+     - Own row ``band_low_mismatch``. Met: 0.056 to 0.059 Hz over 10 samples
        at fs_hot (``signoff run``). With the switch junction off the
        feedback path, fL at 85 C fell from 0.49 Hz to 0.06 Hz.

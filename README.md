@@ -23,11 +23,11 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 |---|---|---|---|---|---|
 | Midband gain at 20 Hz (`gain.gain_db`) | 39.4 to 40.6 dB | 39.964 | 39.969 | 39.967 | 39.937 |
 | Input noise, 0.5 Hz to 150 Hz, junctions counted (`noise.vin_rms_uv`) | 5 uVrms at most | 3.83 | 3.68 | 4.16 | 4.26 |
-| Wake-up error, worse of 50 us and `ready`, both offsets (`wakeup.error_mv`) | 2 mV at most | 0.51 | 0.69 | 0.50 | 0.48 |
-| Wake-up error with the offset step on eln (`wakeup.error_mv`) | 2 mV at most, own | 0.51 | 0.69 | 0.50 | 0.48 |
-| Wake-up error, 10 mismatch samples (`wakeup.error_mv`) | 2 mV at most, own | | 0.61 to 0.89 | 0.46 to 0.60 | |
-| Excursion of `out` at wake-up, either electrode, bus left at 0 V or vdd (`wakeup.excursion_mv`) | 100 mV at most, own | 39.6 to 66.2 | 27.4 to 84.6 | 56.9 to 59.3 | 45.5 to 59.2 |
-| Sum of the departures from 100 times a 2 mV input of either sign (`swing.sum_mv`) | 2 mV at most, own | 0.09 | 0.33 | 0.19 | 1.14 |
+| Wake-up error, worse of 50 us and `ready`, both offsets (`wakeup.error_mv`) | 2 mV at most | 0.50 | 0.68 | 0.49 | 0.48 |
+| Wake-up error with the offset step on eln (`wakeup.error_mv`) | 2 mV at most, own | 0.50 | 0.67 | 0.49 | 0.48 |
+| Wake-up error, 10 mismatch samples (`wakeup.error_mv`) | 2 mV at most, own | | 0.63 to 0.90 | 0.47 to 0.65 | |
+| Excursion of `out` at wake-up, either electrode, bus left at 0 V or vdd (`wakeup.excursion_mv`) | 100 mV at most, own | 39.1 to 66.5 | 27.1 to 84.7 | 57.2 to 59.0 | 45.6 to 59.3 |
+| Sum of the departures from 100 times a 2 mV input of either sign (`swing.sum_mv`) | 2 mV at most, own | 0.10 | 0.33 | 0.19 | 1.15 |
 | Active supply current (`supply.active_ua`) | 300 uA at most, tt | 193.4 | | | |
 | Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
 | Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.964 | 39.970 | 39.963 | 39.913 |
@@ -39,16 +39,16 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Driver unity-gain bandwidth (`driver_loop.ugb_mhz`) | 2 MHz at least, stretch | 3.32 | 3.37 | 3.11 | 2.84 |
 | Preamplifier loop phase margin (`preamp_loop.phase_margin_deg`) | 60 deg at least | 107.2 | 110.6 | 107.4 | 109.1 |
 | Feedforward amplifier hysteresis, 10 mismatch samples (`driver_latch.hysteresis_mv`) | 1 mV at most | 0.040 to 0.044 | 0.037 to 0.041 | 0.044 to 0.048 | |
-| CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 93.2 to 115.7 | | | |
-| Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 5.8 | | | |
-| Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | 0.13 | 0.52 | 0.33 | 0.13 |
-| Model settling after the release, against the transistors (`model.release_error_pct`) | 15% at most, own | 0.58 | 2.21 | 1.43 | 0.56 |
+| CMRR at 50 Hz, 20 mismatch samples (`cmrr.cmrr_db`) | 70 dB at least, stretch | 90.9 to 113.3 | | | |
+| Output offset after release, 3 sigma of 20 mismatch samples (`offset.output_mv`) | none, stretch | 6.9 | | | |
+| Model wake-up time against the transistors (`model.wakeup_error_pct`) | 15% at most | 0.13 | 0.52 | 0.11 | 0.05 |
+| Model settling after the release, against the transistors (`model.release_error_pct`) | 15% at most, own | 0.59 | 2.23 | 0.47 | 0.23 |
 | Low band edge from the model bench (`model.fl_hz`) | 0.5 Hz at most, own | 0.0012 | 0.0010 | 0.049 | 0.056 |
-| Low band edge, 10 mismatch samples (`gain.fl_hz`) | 0.5 Hz at most, own | | | | 0.055 to 0.059 |
+| Low band edge, 10 mismatch samples (`gain.fl_hz`) | 0.5 Hz at most, own | | | | 0.056 to 0.059 |
 | High band edge from the model bench (`model.fh_hz`) | 5 kHz at least, own | 48.7 kHz | 41.4 kHz | 53.2 kHz | 51.0 kHz |
 | `ready`, `en` and `drive` after `enable` falls in a short disable (`sequencer_cosim`) | 100 ns at most, own | 2.95, 3.14 and 2.88 ns | same | same | same |
 | Driver follower range (`driver_range.range_low_v`, `range_high_v`) | 0.61 V to 1.01 V at ss_cold, own | | 0.480 to 1.108 | | |
-| Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.3 and 39.8 dB | 54.1 and 34.4 dB | 58.1 and 40.7 dB | 43.6 and 38.5 dB |
+| Supply rejection of out minus vmid, 50 Hz and 1 kHz (`supply_rejection`) | none, stretch | 53.3 and 39.8 dB | 54.0 and 34.4 dB | 58.4 and 40.7 dB | 43.5 and 38.4 dB |
 | Out minus vmid after a 50 mV supply step, 10 us and 30 us later (`supply_step`) | none, stretch | 1.08 and 0.10 mV | 2.25 and 0.09 mV | 0.86 and 0.08 mV | 0.83 and 0.26 mV |
 
 The low band edge at tt and ss_cold is set by ngspice's gmin of 1e-13 S across the pseudo-resistors' junctions, not by the devices, whose own conductance there is far smaller. At 85 C the devices set it.

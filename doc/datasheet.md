@@ -50,7 +50,7 @@ The rising edge of `enable` passes a two-flop synchronizer, then `en` rises and 
 | `ready` rises | `READY_CYCLES` (14) clocks after `settle` falls, 46.5 us |
 | Output within 2 mV of its settled value | about 42 us, before `ready`, at every corner |
 
-The three counts are parameters of `rtl/sequencer.sv`. The time at which the output enters 2 mV for the last time is from the `model` bench (transistor wake-up, 42.0 us to 42.4 us over the four corners and both offsets). Settle needs more than 20 clocks on a slow pfet at -20 C and 1.62 V, where the fast-settle switch recharges C1 slowly after a full offset swing, and the kick of the release must decay to well under 2 mV before `ready`, so 30 and 14 keep both inside 50 us. The rising edge of `enable` may arrive at any time, because only the synchronizer sees it.
+The three counts are parameters of `rtl/sequencer.sv`. The time at which the output enters 2 mV for the last time is from the `model` bench (transistor wake-up, 42.0 us to 42.3 us over the four corners and both offsets). Settle needs more than 20 clocks on a slow pfet at -20 C and 1.62 V, where the fast-settle switch recharges C1 slowly after a full offset swing, and the kick of the release must decay to well under 2 mV before `ready`, so 30 and 14 keep both inside 50 us. The rising edge of `enable` may arrive at any time, because only the synchronizer sees it.
 
 ### Disable and bus release
 A low `enable` clears the synchronizer and the state machine at once, without waiting for a clock, so `ready`, `drive` and `en` fall within about 3 ns and the driver lets go of the bus. Another driver may take the bus as soon as `en` is low. In the burst bench it does so within 10 ns, through 10 kOhm, and the bus is read 50 us later. A disable of any length restarts the full sequence at the next rise of `enable`, and `rst_n` clears the sequencer in any state.
@@ -70,20 +70,20 @@ The figures below are from one `signoff run signoff/mamey_lead.toml` of this rel
 |---|---|---|---|---|---|---|
 | Midband gain | elp to out, 20 Hz, 200 pF | 39.937 | 39.964 | 39.969 | 39.4 to 40.6 | dB |
 | Gain in a burst | slope of a 1 mV ramp after `ready` | 39.913 | 39.964 | 39.970 | 39.4 to 40.6 | dB |
-| Linearity | sum of the departures from 100 times a 2 mV input of either sign, held 20 ms and after its return | 0.09 | 0.09 | 1.14 | 2 at most | mV |
+| Linearity | sum of the departures from 100 times a 2 mV input of either sign, held 20 ms and after its return | 0.10 | 0.10 | 1.15 | 2 at most | mV |
 | Low band edge fL | -3 dB, from the model bench's ac run | 0.0010 | 0.0012 | 0.056 | 0.5 at most | Hz |
-| Low band edge fL, 10 mismatch samples | fs_hot | 0.055 | | 0.059 | 0.5 at most | Hz |
+| Low band edge fL, 10 mismatch samples | fs_hot | 0.056 | | 0.059 | 0.5 at most | Hz |
 | High band edge fH | -3 dB, from the model bench's ac run | 41.4 | 48.7 | 53.2 | 5 at least | kHz |
 | Input noise | 0.5 Hz to 150 Hz, `.noise` with the junction noise added | 3.68 | 3.83 | 4.26 | 5 at most | uVrms |
-| Wake-up error | out at 50 us and at `ready` against 200 us, offsets of -0.3 V and +0.3 V on elp, and again on eln | 0.48 | 0.51 | 0.69 | 2 at most | mV |
-| Wake-up error, 10 mismatch samples | ss_cold and ff_hot, both offsets | 0.46 | | 0.89 | 2 at most | mV |
-| Excursion at wake-up | `out` beyond its level at `enable` and at 200 us, either electrode moved, bus left at 0 V or `vdd` | 27.4 | 66.2 | 84.6 | 100 at most | mV |
-| Peak supply current at wake-up | same cases | 0.26 | 0.60 | 0.77 | none | mA |
+| Wake-up error | out at 50 us and at `ready` against 200 us, offsets of -0.3 V and +0.3 V on elp, and again on eln | 0.48 | 0.50 | 0.68 | 2 at most | mV |
+| Wake-up error, 10 mismatch samples | ss_cold and ff_hot, both offsets | 0.47 | | 0.90 | 2 at most | mV |
+| Excursion at wake-up | `out` beyond its level at `enable` and at 200 us, either electrode moved, bus left at 0 V or `vdd` | 27.1 | 66.5 | 84.7 | 100 at most | mV |
+| Peak supply current at wake-up | same cases | 0.26 | 0.60 | 0.82 | none | mA |
 | Active supply current | tt | | 193.4 | | 300 at most | uA |
 | Power-down supply current | ff_hot, `iref` excluded | | | 0.105 | 0.5 at most | uA |
 | Bus error after power-down | another driver holds the bus at 0 V, then at `vdd`, through 10 kOhm | 0.0004 | 0.0008 | 0.0020 | 1 at most | mV |
-| CMRR | 50 Hz, 20 mismatch samples at tt | 93.2 | | 115.7 | 70 at least (stretch) | dB |
-| Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 5.8 | | none | mV |
+| CMRR | 50 Hz, 20 mismatch samples at tt | 90.9 | | 113.3 | 70 at least (stretch) | dB |
+| Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 6.9 | | none | mV |
 | Driver phase margin | unity gain into 200 pF | 78.9 | 80.7 | 82.3 | 55 at least | deg |
 | Driver phase margin, 10 mismatch samples | every corner | 77.4 | | 83.4 | 55 at least | deg |
 | Driver settling | 50 mV step to 0.1%, 200 pF | 1.08 | 1.11 | 1.16 | 2 at most | us |
@@ -100,7 +100,7 @@ The low band edge at tt and ss_cold is set by ngspice's gmin of 1e-13 S, which t
 
 The linearity figure adds the departures of a positive and a negative 2 mV input, each from 100 times the input, after the drift of a third channel with no input is taken off. The high-pass droop of each is about 1 mV at tt and 5 mV at fs_hot and cancels in the sum, so the sum shows what is not linear. It is largest at fs_hot, where 0.2 V above `vmid` is near the top of the driver's range on a 1.62 V supply.
 
-The excursion and the peak supply current come from the `wakeup` bench. The driver takes the bus at `drive` and moves it from wherever another driver left it straight to `vmid`, so the excursion counts only how far `out` goes beyond the band between its level at `enable` and its value at 200 us. The largest, 84.6 mV, is at ss_cold with the bus left at `vdd`, where the driver pulls down from above the top of its follower range.
+The excursion and the peak supply current come from the `wakeup` bench. The driver takes the bus at `drive` and moves it from wherever another driver left it straight to `vmid`, so the excursion counts only how far `out` goes beyond the band between its level at `enable` and its value at 200 us. The largest, 84.7 mV, is at ss_cold with the bus left at `vdd`, where the driver pulls down from above the top of its follower range.
 
 The preamplifier is simulated without the n-well diodes of its floating pseudo-resistor wells. The kit's n-well diode leaks about 0.16 pA for each such well at 85 C, which is more than the pseudo-resistors conduct, and with the diodes in the netlist the OTA inputs sag to about 40 mV and the gain reads 35.7 dB at fs_hot. The hot-corner figures above therefore hold only if the wells leak far less than the kit's model says. This is open, and the attempts to close it are recorded in `doc/attempts/preamp_well_diodes.md`.
 
@@ -116,8 +116,8 @@ The noise of the clocked wake-up is not simulated, because ngspice's devices are
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Rejection of out minus `vmid`, 50 Hz (dB) | 53.3 | 54.1 | 58.1 | 43.6 |
-| Rejection of out minus `vmid`, 1 kHz (dB) | 39.8 | 34.4 | 40.7 | 38.5 |
+| Rejection of out minus `vmid`, 50 Hz (dB) | 53.3 | 54.0 | 58.4 | 43.5 |
+| Rejection of out minus `vmid`, 1 kHz (dB) | 39.8 | 34.4 | 40.7 | 38.4 |
 | Rejection of out, 50 Hz and 1 kHz (dB) | 5.8 | 5.7 | 5.9 | 5.7 |
 | out minus `vmid`, 10 us after the step (mV) | 1.08 | 2.25 | 0.86 | 0.83 |
 | out minus `vmid`, 30 us after the step (mV) | 0.10 | 0.09 | 0.08 | 0.26 |
@@ -135,14 +135,14 @@ You give its parameters as `name value` lines in a file named by `+model_params=
 | Midband gain `gain_midband` | 99.57 | 99.61 | 99.60 | 99.24 |
 | Low band edge `fl_hz` (Hz) | 0.0012 | 0.0010 | 0.049 | 0.056 |
 | High band edge `fh_hz` (kHz) | 48.7 | 41.4 | 53.2 | 51.0 |
-| Fast-settle time constant `settle_tau_s` (us) | 1.51 | 2.32 | 1.21 | 1.27 |
-| Release kick `release_kick_v` (mV) | 35.0 | 25.1 | 49.9 | 40.5 |
+| Fast-settle time constant `settle_tau_s` (us) | 1.51 | 2.32 | 1.20 | 1.27 |
+| Release kick `release_kick_v` (mV) | 35.7 | 24.7 | 51.3 | 41.4 |
 | Release decay `release_tau_s` (us) | 3.27 | 3.84 | 2.98 | 3.11 |
 | Driver delay after `drive` `driver_delay_s` (us) | 0.59 | 0.76 | 0.48 | 0.52 |
-| Driver slew `driver_slew_v_per_s` (V/us) | 2.27 | 1.81 | 2.67 | 2.22 |
-| Driver time constant `driver_tau_s` (ns) | 120 | 116 | 115 | 116 |
-| Active current `idd_amp_a` (uA) | 193.4 | 173.9 | 210.4 | 195.5 |
-| Power-down current `idd_off_a` (nA) | 0.42 | 0.03 | 64 | 99 |
+| Driver slew `driver_slew_v_per_s` (V/us) | 2.26 | 1.81 | 2.67 | 2.22 |
+| Driver time constant `driver_tau_s` (ns) | 120 | 116 | 106 | 116 |
+| Active current `idd_amp_a` (uA) | 193.4 | 173.9 | 210.5 | 195.6 |
+| Power-down current `idd_off_a` (nA) | 0.58 | 0.03 | 114 | 243 |
 
 The same bench runs the model's wake-up with the sequencer in Icarus and the transistor channel's wake-up in ngspice, at both electrode offsets, with the offset moved from the opposite extreme while the channel is off and the bus held at 0 V until `enable`. It compares them on two times, each measured by one function for both waveforms:
 
@@ -151,14 +151,14 @@ The same bench runs the model's wake-up with the sequencer in Icarus and the tra
 
 | Corner | Wake-up, model and transistors, -0.3 V (us) | +0.3 V (us) | `wakeup_error_pct` | Release settling, -0.3 V (us) | +0.3 V (us) | `release_error_pct` |
 |---|---|---|---|---|---|---|
-| tt | 41.971 and 42.021 | 41.971 and 42.027 | 0.13 | 9.47 and 9.52 | 9.47 and 9.52 | 0.58 |
-| ss_cold | 42.461 and 42.320 | 42.185 and 42.404 | 0.52 | 9.96 and 9.82 | 9.68 and 9.90 | 2.21 |
-| ff_hot | 42.209 and 42.345 | 42.209 and 42.349 | 0.33 | 9.70 and 9.84 | 9.70 and 9.84 | 1.43 |
-| fs_hot | 41.992 and 42.039 | 41.992 and 42.046 | 0.13 | 9.49 and 9.53 | 9.49 and 9.54 | 0.56 |
+| tt | 42.039 and 41.984 | 42.039 and 41.989 | 0.13 | 9.53 and 9.48 | 9.53 and 9.48 | 0.59 |
+| ss_cold | 42.399 and 42.252 | 42.118 and 42.338 | 0.52 | 9.89 and 9.75 | 9.61 and 9.83 | 2.23 |
+| ff_hot | 42.285 and 42.328 | 42.285 and 42.332 | 0.11 | 9.78 and 9.82 | 9.78 and 9.83 | 0.47 |
+| fs_hot | 42.062 and 42.040 | 42.062 and 42.048 | 0.05 | 9.56 and 9.53 | 9.56 and 9.54 | 0.23 |
 
-These figures are from the `model` bench of `signoff run signoff/mamey_lead.toml` of this release, the transistor times from the schematic with the extracted driver. The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The bench also prints `default_difference_pct`, the largest relative difference of the extracted parameters from the model's defaults: 0.000% at tt, and 99% to 100% at the other corners (`preamp_low_v` at ss_cold, `idd_off_a` hot), so pass the corner's parameter file when you simulate another corner.
+These figures are from the `model` bench of `signoff run signoff/mamey_lead.toml` of this release, the transistor times from the schematic with the extracted driver. The specification holds the wake-up time to 15%, and the project holds the release settling time to the same. The bench also prints `default_difference_pct`, the largest relative difference of the extracted parameters from the model's defaults: 0.000% at tt, and 99.5% to 100% at the other corners (`preamp_low_v` at ss_cold, `idd_off_a` hot), so pass the corner's parameter file when you simulate another corner.
 
-Records too long for the transistors run on the model with its tt parameters and are not CI rows. `make model-flatness` drives a 1 s sine at each frequency from 0.5 Hz to 150 Hz and reads the gain within 0.017 dB of its 20 Hz value (39.925 dB). `make model-bursts` runs 40 bursts with `enable` toggled at random intervals from a fixed seed and reads a worst error at `ready` of 0.131 mV, with `out_driven` low throughout every power-down (both rerun with the model that has `drive` and the bus input). Both are in `doc/model_records.md`.
+Records too long for the transistors run on the model with its tt parameters and are not CI rows. `make model-flatness` drives a 1 s sine at each frequency from 0.5 Hz to 150 Hz and reads the gain within 0.0001 dB of its 20 Hz value (39.963 dB). `make model-bursts` runs 40 bursts with `enable` toggled at random intervals from a fixed seed and reads a worst error at `ready` of 0.51 mV, with `out_driven` low throughout every power-down (both with the tt parameters of this cut). Both are in `doc/model_records.md`.
 
 ## Sequencer implementation
 

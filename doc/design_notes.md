@@ -61,7 +61,10 @@ With the well on `vmid`, a positive swing forward biases the switch's `vpre` dif
 With the T on the inverting input and one switch on the other, the two released different charges at the end of settle. At fs_hot the OTA inputs differed by 0.59 mV at release and `out` sat 18 mV below `vmid` at 200 us (`wakeup`). Both inputs now have the same T, and `out` sits 0.65 mV below `vmid` there.
 
 ### The T slowed the settle at ss_cold
-A 6 um input switch and a 12 um outer one conduct as one switch of 4 um. At ss_cold with -0.3 V the output was still 6 mV from its final value when settle fell, and the model, whose settle rate comes from a block bench, missed the transistors' wake-up time by 19.8% (`model`). A 48 um outer switch made the release kick larger, and the error at ready read 2.0 mV at ss_cold. A 9 um input switch, whose drain is still the middle diffusion with the same two ends facing the field, and an 18 um outer one conduct as one switch of 6 um. The model then agrees within 0.64% at ss_cold, and the error at ready reads 0.68 mV there.
+A 6 um input switch and a 12 um outer one conduct as one switch of 4 um. At ss_cold with -0.3 V the output was still 6 mV from its final value when settle fell, and the model, whose settle rate comes from a block bench, missed the transistors' wake-up time by 19.8% (`model`). A 48 um outer switch made the release kick larger, and the error at ready read 2.0 mV at ss_cold. A 9 um input switch, whose drain is still the middle diffusion with the same two ends facing the field, and an 18 um outer one conduct as one switch of 6 um. The model then agrees within 0.64% at ss_cold, and the error at ready reads 0.68 mV there, against 0.20 mV with the single 6 um switch, because the wider T releases a larger kick.
+
+### The shunt lifted vmid to vdd in power-down
+In power-down the inverting T's middle node sits at `vpre`, which rests near `vdd`. An lvt shunt with its gate at `vdd` still leaked enough from that node into `vmid` to hold `vmid` at 1.79 V at tt, and an electrode step of +0.6 V while off then kicked `vmid` to 2.3 V, above the supply (`make plots`, wake-up curve). The shunt became a regular-Vt pfet with its well on the middle node, and `vmid` rests at 0.48 V in power-down at tt (`model` at tt), as it did with the single switch.
 
 ### A switch well on vmid weakened the DC feedback
 With the inverting input switch's well on `vmid`, its junction joined `inn` to `vmid`, beside the pseudo-resistor that feeds `inn` from `vpre`. At tt that junction's gmin outweighs the pseudo-resistor's, so the DC feedback fell to about 5% and the OTA offset reached the output twentyfold. Two of 20 mismatch samples of `cmrr` then had no operating point and fell back to a transient one with `vpre` at the rail, which read 41 dB. The input switch's well now sits on the first middle node of its pseudo-resistor, within 10 mV of the input over the whole swing, where its junction conducts in parallel with the first pair instead of to `vmid`. fL at 85 C fell from 0.49 Hz to 0.06 Hz, because the switch junction no longer bridges the whole pseudo-resistor.
@@ -76,7 +79,7 @@ Once the switch junction stopped bridging the pseudo-resistor, the planted fault
 The output still drifts towards its own operating point for seconds after the release, by about 1 mV over the 60 ms of the bench at fs_hot. Added over both polarities it read as 1.5 mV to 1.8 mV of sum. The bench now runs a third channel with no input and takes its drift off the other two, so the sum shows only what is not linear.
 
 ### The OTA output took the bus at en
-In power-down the OTA output rests near `vdd`, and the driver, enabled with `en`, followed it 44 us before `ready`. `out` rose up to 0.71 V above its final value and the supply peaked at 0.78 mA. The sequencer gained the output `drive`, 10 clocks after `en`, which enables the driver once the OTA, a follower of `vmid` during settle, has pulled its output down. The driver then moves the bus from wherever another driver left it straight to `vmid`, and `wakeup` reads an excursion of 18 mV to 57 mV past the band between the start and final levels at fs_hot, with the bus left at 0 V or at `vdd` and either electrode moved.
+In power-down the OTA output rests near `vdd`, and the driver, enabled with `en`, followed it 44 us before `ready`. `out` rose up to 0.71 V above its final value and the supply peaked at 0.78 mA. The sequencer gained the output `drive`, 10 clocks after `en`, which enables the driver once the OTA, a follower of `vmid` during settle, has pulled its output down. The driver then moves the bus from wherever another driver left it straight to `vmid`, and `wakeup` reads an excursion of 27 mV to 85 mV past the band between the start and final levels over the four corners, with the bus left at 0 V or at `vdd` and either electrode moved, and a supply peak of at most 0.82 mA (`signoff run`).
 
 ### n-well leakage of the floating wells
 With the kit's n-well diode on every floating well of the preamplifier, each pseudo-resistor well leaks about 0.16 pA at 85 C. The wells draw it through the pseudo-resistor from its driven end, and the OTA inputs sag to about 40 mV: `gain` read 35.70 dB at fs_hot and 37.77 dB at ff_hot. Holding each well from a stronger tap chain restores the gain at 85 C, but then the first junction of each pseudo-resistor adds its full thermal noise to the input (5.03 uV at fs_hot), and at -20 C the diodes' gmin to ground pulls the taps down (33.76 dB at ss_cold). The three attempts are recorded in `doc/attempts/preamp_well_diodes.md`. The diodes are not in the netlist that is signed off, and `signoff/pending` lists them.

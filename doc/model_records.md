@@ -47,31 +47,31 @@ The parameters below are from the `model` bench of one `signoff run signoff/mame
 
 | Parameter | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| `gain_midband` | 99.572 | 99.607 | 99.600 | 99.238 |
-| `fl_hz` (Hz) | 0.001186 | 0.0009513 | 0.04895 | 0.05626 |
-| `fh_hz` (kHz) | 48.67 | 41.42 | 53.23 | 50.99 |
-| `out_offset_v` (mV) | -0.333 | -0.274 | -0.485 | -0.483 |
+| `gain_midband` | 99.571 | 99.607 | 99.600 | 99.238 |
+| `fl_hz` (Hz) | 0.001183 | 0.00095 | 0.04895 | 0.05626 |
+| `fh_hz` (kHz) | 48.68 | 41.41 | 53.23 | 50.99 |
+| `out_offset_v` (mV) | -0.332 | -0.272 | -0.485 | -0.483 |
 | `vmid_ratio` | 0.49930 | 0.49773 | 0.50045 | 0.50048 |
-| `vmid_tau_s` (ns) | 597.3 | 87.1 | 469.5 | 416.4 |
-| `vmid_off_v` (V) | 1.786 | 0.798 | 1.979 | 1.620 |
-| `vmid_off_tau_s` (s) | 1 | 0.00194 | 18 | 0.931 |
-| `preamp_off_v` (V) | 1.795 | 0.808 | 1.979 | 1.620 |
-| `preamp_slew_v_per_s` (V/us) | 0.535 | 1.693 | 0.264 | 0.267 |
+| `vmid_tau_s` (ns) | 138.4 | 87.3 | 95.4 | 90.6 |
+| `vmid_off_v` (V) | 0.478 | 0.798 | 0.061 | 0.137 |
+| `vmid_off_tau_s` (s) | 0.114 | 0.00191 | 1 | 1 |
+| `preamp_off_v` (V) | 1.796 | 0.808 | 1.980 | 1.620 |
+| `preamp_slew_v_per_s` (V/us) | 0.519 | 1.693 | 0.263 | 0.266 |
 | `preamp_low_v` (V) | 0.000 | 0.662 | 0.000 | 0.000 |
-| `settle_tau_s` (us) | 1.513 | 2.318 | 1.207 | 1.269 |
-| `settle_slew_v_per_s` (V/us) | 0.099 | 0.060 | 0.064 | 0.083 |
-| `release_kick_v` (mV) | 34.97 | 25.14 | 49.86 | 40.52 |
-| `release_tau_s` (us) | 3.268 | 3.835 | 2.982 | 3.115 |
-| `driver_delay_s` (us) | 0.594 | 0.765 | 0.475 | 0.518 |
-| `driver_slew_v_per_s` (V/us) | 2.27 | 1.81 | 2.67 | 2.22 |
-| `driver_tau_s` (ns) | 119.6 | 115.7 | 114.8 | 115.5 |
+| `settle_tau_s` (us) | 1.509 | 2.318 | 1.205 | 1.265 |
+| `settle_slew_v_per_s` (V/us) | 0.095 | 0.060 | 0.062 | 0.081 |
+| `release_kick_v` (mV) | 35.71 | 24.69 | 51.31 | 41.45 |
+| `release_tau_s` (us) | 3.268 | 3.837 | 2.982 | 3.115 |
+| `driver_delay_s` (us) | 0.594 | 0.764 | 0.476 | 0.517 |
+| `driver_slew_v_per_s` (V/us) | 2.26 | 1.81 | 2.67 | 2.22 |
+| `driver_tau_s` (ns) | 119.8 | 115.7 | 106.2 | 115.6 |
 | `driver_low_v` (V) | 0.055 | 0.055 | 0.121 | 0.172 |
-| `idd_off_a` (nA) | 0.419 | 0.028 | 63.6 | 99.1 |
+| `idd_off_a` (nA) | 0.583 | 0.028 | 114 | 243 |
 | `idd_settle_a` (uA) | 193.4 | 173.0 | 210.5 | 195.5 |
-| `idd_amp_a` (uA) | 193.4 | 173.9 | 210.4 | 195.5 |
-| `out_leak_a` (pA) | 84.7 | 56.7 | 187.5 | 33.9 |
+| `idd_amp_a` (uA) | 193.4 | 173.9 | 210.5 | 195.6 |
+| `out_leak_a` (pA) | 85.6 | 53.5 | 189.9 | 34.2 |
 
-The bench also prints `default_difference_pct`, the largest of 100 |p - p_default| / max(|p|, |p_default|) over the parameters, and the parameter that gives it. A parameter that is zero on one side therefore reads 100%. At tt it reads 0.000% (the defaults are this run's file, and the largest difference, in `release_kick_v`, is the rounding to seven digits). At the other corners it reads 100% at ss_cold (`preamp_low_v`, 0 V in the defaults), 99.34% at ff_hot and 99.58% at fs_hot (both `idd_off_a`, 0.42 nA in the defaults), so the tt defaults do not stand in for another corner.
+The bench also prints `default_difference_pct`, the largest of 100 |p - p_default| / max(|p|, |p_default|) over the parameters, and the parameter that gives it. A parameter that is zero on one side therefore reads 100%. At tt it reads 0.000% (the defaults are this run's file, and the largest difference, in `release_kick_v`, is the rounding to seven digits). At the other corners it reads 100% at ss_cold (`preamp_low_v`, 0 V in the defaults), 99.49% at ff_hot and 99.76% at fs_hot (both `idd_off_a`, 0.58 nA in the defaults), so the tt defaults do not stand in for another corner.
 
 ## Wake-up against the transistors
 
@@ -81,10 +81,10 @@ The wake-up time is the time from the rise of `enable` until `out` stays within 
 
 | Corner | Model, -0.3 V (us) | Transistors, -0.3 V (us) | Model, +0.3 V (us) | Transistors, +0.3 V (us) | `wakeup_error_pct` |
 |---|---|---|---|---|---|
-| tt | 41.9708 | 42.0211 | 41.9707 | 42.0266 | 0.133 |
-| ss_cold | 42.4606 | 42.3204 | 42.1846 | 42.4041 | 0.518 |
-| ff_hot | 42.2086 | 42.3452 | 42.2086 | 42.3494 | 0.332 |
-| fs_hot | 41.9918 | 42.0386 | 41.9918 | 42.0456 | 0.128 |
+| tt | 42.0394 | 41.9836 | 42.0393 | 41.9893 | 0.133 |
+| ss_cold | 42.3987 | 42.2518 | 42.1181 | 42.3375 | 0.518 |
+| ff_hot | 42.2854 | 42.3275 | 42.2854 | 42.3322 | 0.111 |
+| fs_hot | 42.0619 | 42.0399 | 42.0618 | 42.0478 | 0.052 |
 
 The transistor waveforms cross the band edge 3 to 7 times after `enable`, and the model's 3 or 5 times. The bench prints the counts as `crossings_model_neg` and so on.
 
@@ -94,10 +94,10 @@ The same runs give the release settling time, from the fall of `settle` until `o
 
 | Corner | Model, -0.3 V (us) | Transistors, -0.3 V (us) | Model, +0.3 V (us) | Transistors, +0.3 V (us) | `release_error_pct` |
 |---|---|---|---|---|---|
-| tt | 9.4658 | 9.5157 | 9.4657 | 9.5212 | 0.584 |
-| ss_cold | 9.9556 | 9.8150 | 9.6796 | 9.8987 | 2.214 |
-| ff_hot | 9.7036 | 9.8398 | 9.7036 | 9.8440 | 1.427 |
-| fs_hot | 9.4868 | 9.5332 | 9.4868 | 9.5402 | 0.560 |
+| tt | 9.5344 | 9.4782 | 9.5343 | 9.4839 | 0.593 |
+| ss_cold | 9.8937 | 9.7464 | 9.6131 | 9.8321 | 2.228 |
+| ff_hot | 9.7804 | 9.8221 | 9.7804 | 9.8268 | 0.472 |
+| fs_hot | 9.5569 | 9.5345 | 9.5568 | 9.5424 | 0.234 |
 
 At ss_cold the model's two offsets differ in the opposite sense to those of the transistors, which gives the largest error. The release kick is about three times that of the earlier single settle switch, because the T's pfets are wider, and the release settling time rose from about 5 us to about 9.5 us. The model's C1 charge left at the release has not been compared with the transistors.
 
@@ -106,11 +106,13 @@ At ss_cold the model's two offsets differ in the opposite sense to those of the 
 These records are from the model with its default (tt) parameters, with the bus resolved by `model/channel_bus.sv`, and are not CI rows. Run them with the commands named.
 
 ### Gain flatness
-`make model-flatness` applies a 1 mV sine to `elp` for 1 s after `ready`, at each frequency from 0.5 Hz to 150 Hz, and fits the amplitude of the bus minus `vmid` with an offset and a drift. The gain at 20 Hz is 39.925 dB.
+`make model-flatness` applies a 1 mV sine to `elp` for 1 s after `ready`, at each frequency from 0.5 Hz to 150 Hz, and fits the amplitude of the bus minus `vmid` with an offset and a drift. The gain at 20 Hz is 39.963 dB.
 
 | Frequency (Hz) | 0.5 | 1 | 2 | 5 | 10 | 20 | 50 | 100 | 150 |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain against 20 Hz (dB) | -0.0170 | -0.0050 | -0.0012 | -0.0002 | 0.0000 | 0 | 0.0000 | 0.0000 | 0.0000 |
+| Gain against 20 Hz (dB) | -0.0000 | -0.0000 | -0.0000 | 0.0000 | 0.0000 | 0 | -0.0000 | -0.0000 | -0.0000 |
+
+The low band edge of the tt parameters is 0.0012 Hz, set by gmin in the block bench, so the channel model is flat to 0.5 Hz within 0.0001 dB.
 
 ### Bursts
-`make model-bursts` runs 40 bursts with the sequencer. Each burst has a power-down of 10 us to 409 us, with the electrode offset moved to a value between -0.3 V and 0.3 V halfway, and an awake time of 50 us to 499 us, all drawn from a fixed seed. It prints the error of `out` at the rise of `ready` against the settled output (`vmid_ratio` times `vdd` plus `out_offset_v`) and counts the 10 ns steps in power-down at which `out_driven` is high. The worst error at ready is 0.131 mV (burst 14), and `out_driven` is low at every step of every power-down. Both records were rerun with the model that has `drive` and the bus input, and read as before. `build/model/records/bursts.txt` lists each burst.
+`make model-bursts` runs 40 bursts with the sequencer. Each burst has a power-down of 10 us to 409 us, with the electrode offset moved to a value between -0.3 V and 0.3 V halfway, and an awake time of 50 us to 499 us, all drawn from a fixed seed. It prints the error of `out` at the rise of `ready` against the settled output (`vmid_ratio` times `vdd` plus `out_offset_v`) and counts the 10 ns steps in power-down at which `out_driven` is high. The worst error at ready is 0.51 mV, larger than the 0.13 mV of the earlier single settle switch because the T releases a larger kick, and `out_driven` is low at every step of every power-down. Both records were rerun with the tt parameters of this cut. `build/model/records/bursts.txt` lists each burst.
