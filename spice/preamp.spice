@@ -56,12 +56,12 @@ xp input settle_n side well sky130_fd_pr__pfet_01v8_lvt L=1 W=9 nf=2
 * the input, so its junction conducts in parallel with the first pair. A
 * well on vmid would shunt the input and weaken the DC feedback. The outer
 * switch leaks into the middle node, which the shunt holds at vmid while the
-* T is open. In power-down the inverting T's middle node sits at vpre, near
-* vdd, so the shunt is a regular-Vt pfet with its well on the middle node:
-* an lvt one leaks enough with its gate at vdd to lift vmid to vdd, where an
-* electrode step while off kicks it 0.5 V above the supply. The pair conducts as one 6 um switch, enough for C1 within the
-* settle interval at ss_cold. Wider ones release more charge at the end of
-* settle (2.0 mV of error at ready at ss_cold with a 48 um outer switch).
+* T is open. The shunt is a regular-Vt pfet with its well on the middle
+* node, because in power-down the inverting T's middle node sits at vpre,
+* near vdd, and an lvt shunt leaked from there into vmid. The pair conducts
+* as one 6 um switch, enough for C1 within the settle interval at ss_cold.
+* Wider ones release more charge at the end of settle (2.0 mV of error at
+* ready at ss_cold with a 48 um outer switch).
 * Both inputs get the same T, so that charge is common mode.
 .subckt preamp_settle_switch input side well vmid settle settle_n
 xinner input middle well settle_n preamp_switch

@@ -63,8 +63,8 @@ With the T on the inverting input and one switch on the other, the two released 
 ### The T slowed the settle at ss_cold
 A 6 um input switch and a 12 um outer one conduct as one switch of 4 um. At ss_cold with -0.3 V the output was still 6 mV from its final value when settle fell, and the model, whose settle rate comes from a block bench, missed the transistors' wake-up time by 19.8% (`model`). A 48 um outer switch made the release kick larger, and the error at ready read 2.0 mV at ss_cold. A 9 um input switch, whose drain is still the middle diffusion with the same two ends facing the field, and an 18 um outer one conduct as one switch of 6 um. The model then agrees within 0.64% at ss_cold, and the error at ready reads 0.68 mV there, against 0.20 mV with the single 6 um switch, because the wider T releases a larger kick.
 
-### The shunt lifted vmid to vdd in power-down
-In power-down the inverting T's middle node sits at `vpre`, which rests near `vdd`. An lvt shunt with its gate at `vdd` still leaked enough from that node into `vmid` to hold `vmid` at 1.79 V at tt, and an electrode step of +0.6 V while off then kicked `vmid` to 2.3 V, above the supply (`make plots`, wake-up curve). The shunt became a regular-Vt pfet with its well on the middle node, and `vmid` rests at 0.48 V in power-down at tt (`model` at tt), as it did with the single switch.
+### vmid rests near vdd in power-down
+In power-down the inverting T's middle node sits at `vpre`, which rests near `vdd`, and the T's shunt joins it to `vmid`, whose own leakage paths carry only fA. With an lvt shunt `vmid` sat at 1.79 V at tt in the model bench's power-down deck. A regular-Vt pfet shunt with its well on the middle node brings that deck to 0.48 V at 19 us, but the operating point at the start of `wakeup` still puts `vmid` at 1.79 V at tt, against 0.34 V with the shunts taken out and 0.87 V in the cut before the T. An nfet_01v8_lvt shunt gave 1.52 V and 0.88 mV of `vmid` error at release at ff_hot, so the regular-Vt pfet stays. An electrode step of +0.6 V while off then kicks `vmid` to 2.3 V at tt, 0.5 V above the supply, before `en` pulls it down (`make plots`, wake-up curve). No row sees it and the wake-up rows hold, but the power-down level of `vmid` is a balance of leakages in any form of this circuit, and a step of the other sign from a low level takes it below ground in the same way. A defined level for `vmid` in power-down would cost supply current and was not built.
 
 ### A switch well on vmid weakened the DC feedback
 With the inverting input switch's well on `vmid`, its junction joined `inn` to `vmid`, beside the pseudo-resistor that feeds `inn` from `vpre`. At tt that junction's gmin outweighs the pseudo-resistor's, so the DC feedback fell to about 5% and the OTA offset reached the output twentyfold. Two of 20 mismatch samples of `cmrr` then had no operating point and fell back to a transient one with `vpre` at the rail, which read 41 dB. The input switch's well now sits on the first middle node of its pseudo-resistor, within 10 mV of the input over the whole swing, where its junction conducts in parallel with the first pair instead of to `vmid`. fL at 85 C fell from 0.49 Hz to 0.06 Hz, because the switch junction no longer bridges the whole pseudo-resistor.
