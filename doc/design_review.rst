@@ -59,7 +59,7 @@ is named.
        2.5 us at ss_cold. Since R9, one pfet_01v8_lvt per input with no body
        effect, and a mid-rail of 12 kOhm for C1 of 50 pF. Since R16, a T of
        lvt pfets of 9/1 and 18/1, which conducts as one of 6/1.
-     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.29 mV, and the wake-up error at most 0.68 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch was too weak for a settle interval of 20 cycles: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``). With 30 settle cycles and 14 wait cycles it reads 0.17 mV at release and 0.46 mV of error (``signoff sim`` of ``wakeup`` at that crossing, extracted).
+     - ``wakeup`` prints the OTA input difference at release. At the four corners it is at most 0.29 mV, and the wake-up error at most 0.68 mV (``signoff run``, extracted). At the crossing sf, -20 C, 1.62 V with -0.3 V of offset the switch was too weak for a settle interval of 20 cycles: 4.4 mV at release and 5.8 mV of wake-up error (``make crossings``). With 30 settle cycles and 14 wait cycles it reads 0.17 mV at release and 0.46 mV of error (``signoff sim`` of ``wakeup`` at that crossing, extracted). With the T-switches of R16 it reads 0.06 mV at release and 1.00 mV of error, and 1.09 mV at the worst crossing, ff at 85 C and 1.98 V with high passives (``make crossings``, extracted).
    * - R5
      - The driver's input range misses vmid plus or minus 0.2 V at ss_cold.
      - medium
@@ -202,7 +202,7 @@ is named.
        (``signoff run``, extracted). A well on ``vmid`` alone read 0.62 mV at
        ff_hot but 32.0 mV at fs_hot, from the off channel, which led to the T.
        Noise stays at 4.26 uV at most, and the error at ready at sf, -20 C,
-       1.62 V is in the crossings table of the design notes.
+       1.62 V reads 1.05 mV (``make crossings``).
    * - R17
      - ``wakeup_error_pct`` timed ``out`` into a 0.7 V band and saw only the
        bus's first rise.

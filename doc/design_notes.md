@@ -164,7 +164,7 @@ These ran on the first cut, with the schematic of every block, except where a ro
 | `make gmin-check` | see the gmin entry above. Rerun after the input noise was closed, still with the driver's schematic: at tt, gmin of 1e-12 gives 39.925 dB and 3.83 uV, 1e-13 gives 39.927 dB and 3.82 uV, and 1e-14 falls back to a transient operating point (-46.9 dB) |
 | `make sim BENCH=wakeup CORNER=ss_cold` | OTA input difference at release 0.007 mV (-0.3 V) and -0.024 mV (+0.3 V), `vmid` within 0.054 mV of its final value, `error_mv` 0.056 and 0.354 |
 | `make driver-range` | linear from 0.476 V to 1.164 V at ss_cold, against 0.61 V to 1.01 V needed |
-| `make crossings` | on the first cut, one miss (`noise` at fs, 85 C and 1.62 V). Rerun after the input noise was closed, with the extracted driver: one miss (`wakeup` at sf, -20 C and 1.62 V), see the crossings section below |
+| `make crossings` | on the first cut, one miss (`noise` at fs, 85 C and 1.62 V). Rerun after the input noise was closed, with the extracted driver: one miss (`wakeup` at sf, -20 C and 1.62 V), see the crossings section below. Rerun on this cut: no miss |
 | `make sequencer-check` | `en` at 2.503 us, `settle` falls at 22.503 us, `ready` at 42.503 us after `enable`, `ready` falls 2.95 ns after `enable` at every corner |
 
 ## CPU time
@@ -371,6 +371,29 @@ The figures below are from the schematic with the driver's extracted layout, by 
 | `wakeup.ota_input_mv` at +0.3 V | none | -0.1703 | -0.0293 | -0.0047 | -0.2328 | -0.0801 | -0.3288 |
 | `supply.powerdown_ua` | at most 0.5 | 0.08305 |  |  | 0.1048 |  |  |
 | `noise.vin_rms_uv` | at most 5 | 4.139 | 3.606 | 3.691 | 4.063 | 3.734 | 4.248 |
+
+### Rerun with the T-switches, `drive` and the driver's ns bias
+`make crossings` on this cut, with the schematic and the driver's extracted layout, found no miss and no failed run. The error at ready reached 1.09 mV at ff, 85 C, 1.98 V with high passives and 1.05 mV at sf, -20 C, 1.62 V, against 0.68 mV at most at the four corners of the configuration, because the wider T releases a larger kick.
+
+| Figure | Specification's limit | ff_hot_1v62 | ss_cold_1v98 | ss_cold_rc_low | ff_hot_rc_high | sf_cold_1v62 | fs_hot_1v62 |
+|---|---|---|---|---|---|---|---|
+| `bias_op.ib_ota_ua` | none | 2.039 | 2.042 | 2.013 | 2.061 | 2.013 | 2.038 |
+| `bias_op.ib_drv_ua` | none | 9.975 | 10.02 | 9.844 | 10.1 | 9.845 | 9.969 |
+| `bias_op.vmid_offset_mv` | none | -0.5195 | -1.36 | -4.927 | 0.6744 | -4.598 | 0.7839 |
+| `gain.gain_db` | 39.4 to 40.6 | 39.94 | 39.97 | 39.97 | 39.97 | 39.97 | 39.94 |
+| `gain.gain_phase_deg` | none | 0.1106 | -0.02568 | -0.02237 | 0.07164 | -0.03218 | 0.1318 |
+| `preamp_loop.phase_margin_deg` | at least 60 | 108.2 | 101 | 104.3 | 113.6 | 114.1 | 109.1 |
+| `preamp_loop.amplify_inp_v` | none | 0.81 | 0.9893 | 0.8094 | 0.99 | 0.8093 | 0.81 |
+| `preamp_loop.amplify_inn_v` | none | 0.8101 | 0.9893 | 0.8094 | 0.9901 | 0.8093 | 0.8103 |
+| `driver_loop.phase_margin_deg` | at least 55 | 79.2 | 82.28 | 79.29 | 82.11 | 82.67 | 78.88 |
+| `driver_loop.ugb_mhz` | at least 2 (stretch) | 2.894 | 3.658 | 3.426 | 3.054 | 3.334 | 2.844 |
+| `driver_loop.doublet_ratio` | none | 1.051 | 0.8536 | 1.057 | 0.8504 | 0.8938 | 1.045 |
+| `wakeup.error_mv` at -0.3 V | at most 2 | 0.4199 | 0.6067 | 0.301 | 1.087 | 1.003 | 0.4762 |
+| `wakeup.ota_input_mv` at -0.3 V | none | -0.1348 | 0.0489 | 0.0551 | -0.2179 | 0.06 | -0.2909 |
+| `wakeup.error_mv` at +0.3 V | at most 2 | 0.421 | 0.6127 | 0.3057 | 1.089 | 1.05 | 0.4773 |
+| `wakeup.ota_input_mv` at +0.3 V | none | -0.1348 | 0.0497 | 0.058 | -0.2179 | 0.0561 | -0.2909 |
+| `supply.powerdown_ua` | at most 0.5 | 0.08308 |  |  | 0.1049 |  |  |
+| `noise.vin_rms_uv` | at most 5 | 4.153 | 3.606 | 3.691 | 4.071 | 3.734 | 4.262 |
 
 ### Wake-up at sf, -20 C and 1.62 V
 The wake-up misses the specification's 2 mV at sf, -20 C and 1.62 V with -0.3 V of electrode offset (5.815 mV), with the OTA input difference at release at 4.4 mV. The offset step kicks the non-inverting input to 0.15 V while the channel is off. The fast-settle switch is one lvt pfet, whose drive at that input is the mid-rail voltage less its threshold, and a slow pfet at -20 C leaves it about 2 uA for 50 pF of C1. The OTA follows the low input in its follower mode and pulls `vpre` to 0.02 V, where the inverting side's switch barely conducts either, so both inputs are still 8 mV from `vmid` 5 us before release (a copy of `wakeup` that writes its waveforms, run with `signoff sim` at that crossing). The transmission gate of the first cut passed here but missed the noise. A wider switch raises fL over 0.5 Hz at fs_hot through its junction area, and a longer settle interval would push `ready` past 50 us, so the case was listed in `signoff/pending` in that cut.
