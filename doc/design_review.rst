@@ -318,3 +318,9 @@ is named.
      - Own row ``band_low_mismatch``. Met: 0.056 to 0.059 Hz over 10 samples
        at fs_hot (``signoff run``). With the switch junction off the
        feedback path, fL at 85 C fell from 0.49 Hz to 0.06 Hz.
+   * - R28
+     - The datasheet gave the power-down current as the whole channel's, but
+       the clocked sequencer is not counted in it.
+     - low
+     - The documents say that the figure covers the analog blocks alone.
+     - No bench or run: only the documents changed.

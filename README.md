@@ -29,7 +29,7 @@ The datasheet for integrators is [`doc/datasheet.md`](doc/datasheet.md), with th
 | Excursion of `out` at wake-up, either electrode, bus left at 0 V or vdd (`wakeup.excursion_mv`) | 100 mV at most, own | 39.1 to 66.5 | 27.1 to 84.7 | 57.2 to 59.0 | 45.6 to 59.3 |
 | Sum of the departures from 100 times a 2 mV input of either sign (`swing.sum_mv`) | 2 mV at most, own | 0.10 | 0.33 | 0.19 | 1.15 |
 | Active supply current (`supply.active_ua`) | 300 uA at most, tt | 193.4 | | | |
-| Power-down supply current, bus at 0 V and at vdd (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
+| Power-down supply current, bus at 0 V and at vdd, analog blocks alone, sequencer not counted (`supply.powerdown_ua`) | 0.5 uA at most, ff_hot | | | 0.105 | |
 | Burst slope gain (`burst.gain_db`) | 39.4 to 40.6 dB | 39.964 | 39.970 | 39.963 | 39.913 |
 | Bus error after power-down (`burst.release_mv`) | 1 mV at most | 0.0008 | 0.0004 | 0.0020 | 0.0005 |
 | Driver phase margin into 200 pF (`driver_loop.phase_margin_deg`) | 55 deg at least | 80.7 | 82.3 | 79.2 | 78.9 |

@@ -2,7 +2,7 @@
 
 mamey-lead is a duty-cycled biopotential channel for a SKY130 microcontroller. It takes one ECG or EMG electrode pair, amplifies the difference by +100 (out minus `vmid` is 100 times elp minus eln) over 0.5 Hz to 150 Hz and more, and drives the result onto the microcontroller's shared ADC input, which carries 200 pF of bus, pin and anti-aliasing capacitor. The output is valid within 50 us of `enable`, and the driver is high-impedance in power-down, so another block can use the same ADC input while the channel sleeps.
 
-Use it where a biopotential is sampled in bursts: firmware raises `enable`, waits for `ready`, takes its samples and lowers `enable` again. Between bursts the channel draws at most 0.25 uA at 85 C. The electrodes may carry up to plus or minus 300 mV of DC offset, which the input capacitors block, and the fast-settle reset removes the offset's charge at every wake-up, so no long AC-coupling settling is seen after `ready`.
+Use it where a biopotential is sampled in bursts: firmware raises `enable`, waits for `ready`, takes its samples and lowers `enable` again. Between bursts the analog blocks draw at most 0.25 uA at 85 C, with `iref` excluded. The sequencer is not counted, and with its 1 MHz clock running it draws more than the analog blocks, so the whole channel draws more than 0.25 uA at 85 C. The electrodes may carry up to plus or minus 300 mV of DC offset, which the input capacitors block, and the fast-settle reset removes the offset's charge at every wake-up, so no long AC-coupling settling is seen after `ready`.
 
 ## Block diagram
 
@@ -80,7 +80,7 @@ The figures below are from one `signoff run signoff/mamey_lead.toml` of this rel
 | Excursion at wake-up | `out` beyond its level at `enable` and at 200 us, either electrode moved, bus left at 0 V or `vdd` | 27.1 | 66.5 | 84.7 | 100 at most | mV |
 | Peak supply current at wake-up | same cases | 0.26 | 0.60 | 0.82 | none | mA |
 | Active supply current | tt | | 193.4 | | 300 at most | uA |
-| Power-down supply current | ff_hot, `iref` excluded | | | 0.105 | 0.5 at most | uA |
+| Power-down supply current | ff_hot, `iref` excluded, analog blocks alone, clocked sequencer not counted | | | 0.105 | 0.5 at most | uA |
 | Bus error after power-down | another driver holds the bus at 0 V, then at `vdd`, through 10 kOhm | 0.0004 | 0.0008 | 0.0020 | 1 at most | mV |
 | CMRR | 50 Hz, 20 mismatch samples at tt | 90.9 | | 113.3 | 70 at least (stretch) | dB |
 | Output offset from `vmid` | after release, 3 sigma of 20 mismatch samples at tt | | 6.9 | | none | mV |
@@ -126,7 +126,7 @@ A supply step during a burst is therefore seen for about 30 us. Keep `vdd` quiet
 
 ## Channel model
 
-`model/channel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations, and runs in Icarus. Its ports are those of the channel with the sequencer outside it: `elp`, `eln`, `vdd`, `iref` and the bus level `bus` as reals, `en`, `drive` and `settle` as logic, and `vmid`, `out`, `leak` and `idd` as reals, with `out_driven` high while the driver holds the bus. Time is in ns, voltages in V and currents in A. The model never drives the bus itself. Your testbench resolves it from the `out` of the one model whose `out_driven` is high and otherwise holds its charge, moved by the `leak` outputs (`model/channel_bus.sv` does this for two models and counts two drivers at once, or an unknown `out_driven`, as a conflict). A model's `out` follows `bus` while it does not drive, and its driver starts from the bus level it finds when it takes the bus, `driver_delay_s` after `drive` rises. It carries the gain of C1/C2 with its finite loop gain, the band edges, the output offset, the fast-settle reset and the kick of its release, the mid-rail start-up, the driver's delay, slew and settling into 200 pF, the supply current in each state and the high-impedance output in power-down. The equations are in `doc/model_records.md`.
+`model/channel_model.sv` is a real-number SystemVerilog model of the channel for chip simulations, and runs in Icarus. Its ports are those of the channel with the sequencer outside it: `elp`, `eln`, `vdd`, `iref` and the bus level `bus` as reals, `en`, `drive` and `settle` as logic, and `vmid`, `out`, `leak` and `idd` as reals, with `out_driven` high while the driver holds the bus. `idd` is the supply current of the analog blocks, without the sequencer. Time is in ns, voltages in V and currents in A. The model never drives the bus itself. Your testbench resolves it from the `out` of the one model whose `out_driven` is high and otherwise holds its charge, moved by the `leak` outputs (`model/channel_bus.sv` does this for two models and counts two drivers at once, or an unknown `out_driven`, as a conflict). A model's `out` follows `bus` while it does not drive, and its driver starts from the bus level it finds when it takes the bus, `driver_delay_s` after `drive` rises. It carries the gain of C1/C2 with its finite loop gain, the band edges, the output offset, the fast-settle reset and the kick of its release, the mid-rail start-up, the driver's delay, slew and settling into 200 pF, the supply current in each state and the high-impedance output in power-down. The equations are in `doc/model_records.md`.
 
 You give its parameters as `name value` lines in a file named by `+model_params=FILE`. A missing or garbled file stops the simulation. Without the plusarg the model takes the tt parameters, whose table `model/defaults.py` types out from the parameter file of the tt run. The `model` bench of `signoff/mamey_lead.toml` extracts them at each corner from block benches of the channel, simulated through the corner's models with the driver's extracted netlist, and writes the file. A few of them, from the `model` bench of `signoff run signoff/mamey_lead.toml` of this release:
 
@@ -142,7 +142,7 @@ You give its parameters as `name value` lines in a file named by `+model_params=
 | Driver slew `driver_slew_v_per_s` (V/us) | 2.26 | 1.81 | 2.67 | 2.22 |
 | Driver time constant `driver_tau_s` (ns) | 120 | 116 | 106 | 116 |
 | Active current `idd_amp_a` (uA) | 193.4 | 173.9 | 210.5 | 195.6 |
-| Power-down current `idd_off_a` (nA) | 0.58 | 0.03 | 114 | 243 |
+| Power-down current of the analog blocks, without the sequencer, `idd_off_a` (nA) | 0.58 | 0.03 | 114 | 243 |
 
 The same bench runs the model's wake-up with the sequencer in Icarus and the transistor channel's wake-up in ngspice, at both electrode offsets, with the offset moved from the opposite extreme while the channel is off and the bus held at 0 V until `enable`. It compares them on two times, each measured by one function for both waveforms:
 
